@@ -1,0 +1,36 @@
+PYTHON ?= python3
+BUILD := build/rtl
+RTL := rtl/kairn_sar.sv
+
+.PHONY: all rtl logic strips test convert signoff clean
+
+all: rtl strips
+
+rtl: $(BUILD)/tb_kairn_sar.vvp $(BUILD)/tb_kairn_reset.vvp $(BUILD)/kairn_sar_cosim.vvp
+
+$(BUILD)/%.vvp: $(RTL) rtl/%.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/kairn_sar_cosim.vvp: $(RTL) bench/kairn_sar_cosim.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic: $(BUILD)/tb_kairn_sar.vvp $(BUILD)/tb_kairn_reset.vvp
+	vvp -n $(BUILD)/tb_kairn_sar.vvp
+	vvp -n $(BUILD)/tb_kairn_reset.vvp
+
+strips:
+	$(PYTHON) layout/kairn_strips.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+convert:
+	signoff sim signoff/kairn.toml convert --corner tt
+
+signoff:
+	signoff run signoff/kairn.toml
+
+clean:
+	rm -rf build

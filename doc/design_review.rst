@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was read before design work by reviewers who had only the specification and the plan.
+They worked concrete cases by hand (headroom, range, start-up, timing, budgets) and reported
+faults they could show. The plan was fixed as below, and no requirement was eased. Findings R13
+to R16 come from a second reading of the fixed plan, also by hand, with no simulation.
+
+"Built now" names the test or run of the current tree that covers a finding. "Later" names the
+part of the work that will cover it; those parts stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With top-plate sampling the DAC reaches the comparator attenuated while the input is not,
+       so the range shrinks to about ±0.72 V and a −0.5 dBFS sine of ±0.9 V clips.
+     - critical
+     - Bottom-plate sampling on the strips: top plates at vref during track, d nets follow vinp
+       and db nets vinn, so full scale is ±0.9 V for any parasitic.
+     - Built now: convert bench, sine at codes 10 to 245 and dc inputs at ±0.88 V read as 253 and
+       2 (rows function_tt and function_full_scale). Later: first and last transitions in the model.
+   * - R2
+     - A DAC cell of C elements only fails LVS, and a pending LVS row could never stand at a
+       release.
+     - major
+     - kairn_cdac holds the drivers and top-plate switches; the strip capacitors live in
+       kairn_strips, written by the layout script, until the cell is drawn.
+     - Later: the drawn kairn_cdac in its own analog configuration, and the layout fault that
+       moves a strip to the neighbouring weight's net.
+   * - R3
+     - Drivers from vref with standard PMOS keep about 40 mV of overdrive at ss_cold, so a
+       64-unit cell takes 3 to 9 ns to settle.
+     - critical
+     - pfet_01v8_lvt pull-ups, d and db driven in parallel from full-swing complements, each
+       pair sized for its own weight.
+     - Built now: dac bench, settling error at the comparator edge with ctl 1.6 ns late (row
+       dac_settling, every corner).
+   * - R4
+     - Clock to ctl at the slow corner is 1.3 to 1.9 ns, and an ideal co-simulation hides it.
+     - major
+     - Convert bridges carry each corner's Liberty delays into transistor-level kit buffers, a
+       transistor-level kit flip-flop captures cmp, and the SDC holds the budget.
+     - Built now: convert bench at every corner. Later: the flow's slack rows and the logic fault
+       that adds a stage to ctl.
+   * - R5
+     - StrongARM outputs that reset high, inverted into a NAND latch, make capture a 0.3 ns race
+       that reads code 255 when lost.
+     - major
+     - PMOS-input StrongARM whose nodes that reset low feed a NOR latch directly.
+     - Built now: comparator bench, latch output at the end of reset for both signs (row
+       comparator_hold, every corner).
+   * - R6
+     - Registers that reset into track leave the bootstrap capacitor uncharged, so the first
+       code after power-up is about 128 with valid asserted.
+     - major
+     - enable low holds track low, the DAC at mid-scale, the comparator in reset and valid low;
+       release is synchronised.
+     - Built now: logic bench (enable released at every cycle phase), reset test, and the convert
+       bench from a supply ramp with an enable drop in cycle 6.
+   * - R7
+     - The boosted node reaches vin + 1.6 V, so an uncascoded pull-down or a boost PMOS well at
+       vdd sees more than the 1.95 V that the device models hold.
+     - major
+     - Boost PMOS well on the boosted node and a cascoded gate pull-down.
+     - Built now: track bench prints the largest device voltage (row bootstrap_stress, every
+       corner) and a planted fault.
+   * - R8
+     - DAC weights from kairn_cdac alone miss switch, comparator and wire loads, and the source
+       voltage at the clock edge leads the real sample.
+     - major
+     - Weights measured on kairn_core with the comparator attached, and the model fed the input
+       at the measured sampling instant.
+     - Built now: the convert bench records the input at the top-plate switch's gate crossing.
+       Later: the model and model_agreement.
+   * - R9
+     - met4 strips over a met3 shield lose 23 to 34% of the coupling to the shield.
+     - major
+     - Strips on met3 and met4 over a met1 shield, met2 cleared, c_u = 0.2 fF, α at least 0.70.
+     - Built now: the layout script prints C_top and α for each side. Later: dac_caps on the
+       extracted cell.
+   * - R10
+     - Liberty-based logic power of 25 to 42 flip-flops is 140 to 240 µW before the clock tree.
+     - major
+     - 4-flop binary sequencer, clock-gated SAR and output registers, cmp_clk buffered in the
+       analog core on the measured supply.
+     - Built now: the rtl has 25 flip-flops, two of three groups behind clock gates, and the
+       comparator clock buffer is in kairn_core. Later: power_logic from the flow.
+   * - R11
+     - The ENOB budget had no settling term and counted SFDR as THD.
+     - minor
+     - Budget referred to the input with settling and two harmonics at −60 dBc: 7.63 bits at
+       α = 0.70.
+     - Later: the model's error breakdown per corner.
+   * - R12
+     - A pending LVS row with a 'tool:' reason would keep SIGNOFF PASS out of reach.
+     - major
+     - Removed by R2.
+     - Later: signoff run --release on every configuration.
+   * - R13
+     - Rows that need the extracted core would be judged on schematics. A DAC weight extracted
+       at 61 units where the script says 64 passes the 10% agreement row, yet gives a DNL of
+       −3 LSB at code 191 while the model, reading the schematic, prints nearly zero.
+     - major
+     - The model, track, sampling and comparator benches will load the extracted netlists of
+       all three drawn blocks together and fail when one is missing or older than its layout.
+     - Later: the drawn core. The rule stands in the pending list under the drawn core.
+   * - R14
+     - DAC settling at the comparator edge was not measured, and cycle 3 has to open the top
+       switches, then the segments, then start the drivers within 0.07 ns of slack.
+     - major
+     - cmp_clk is delayed by about 0.4 ns in kairn_core, and a DAC bench measures the settling
+       error after track release and the unary steps at every corner.
+     - Built now: dac bench (row dac_settling) and dac_settle_lsb printed by the convert bench.
+       Later: the model takes the settling error per corner.
+   * - R15
+     - cmp feeding the b7 register and, through the decode, the t2 and t3 registers can be
+       captured differently at one edge, so an input near mid-scale reads 192.
+     - major
+     - Each decision is captured by one flip-flop only, and both the code and the thermometer
+       controls are decoded from its output.
+     - Built now: rtl structure (kairn_decision), the logic bench, and the convert bench in
+       which that flip-flop is a transistor-level kit cell.
+   * - R16
+     - A polynomial of the input voltage cannot represent the slope-dependent sampling
+       distortion near Nyquist, so the model's ENOB and SFDR read high.
+     - major
+     - The model's distortion term will carry slope-dependent terms, and the model without
+       quantization must reproduce sampling.sfdr_db at each corner.
+     - Later: the model. The rule stands in the pending list under the model.

@@ -1,0 +1,308 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kairn import liberty, measure, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LIBERTY = KIT / "libs.ref/sky130_fd_sc_hd/lib"
+
+PERIOD = 1e-9 / 0.12
+CONVERSION = 12 * PERIOD
+SINE_CYCLES = 3
+SINE_SAMPLES = 16
+SINE_AMPLITUDE = 0.827
+DC_INPUTS = (0.88, -0.88)
+AFTER_DROP = (-0.45, 0.6)
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
+LOGIC_OUTPUTS = ["reset_n", "track", "cmp_clk"] + [f"ctl{bit}" for bit in range(8, -1, -1)]
+
+
+def logic_delays(process, vdd, temperature):
+    """Clock-to-output delays of the logic's outputs, from the nearest Liberty corner no faster.
+
+    Among the libraries of the same process at the highest supply not above vdd, the slowest
+    result is taken, so the temperature can only err to the slow side."""
+    candidates = []
+    for path in LIBERTY.glob(f"sky130_fd_sc_hd__{process}_*.lib"):
+        found = re.fullmatch(rf"sky130_fd_sc_hd__{process}_(n?)(\d+)C_(\d)v(\d+)\.lib", path.name)
+        if found:
+            volts = float(f"{found.group(3)}.{found.group(4)}")
+            if volts <= vdd + 1e-9:
+                candidates.append((volts, path))
+    if not candidates:
+        raise RuntimeError(f"no {process} Liberty at or below {vdd} V")
+    top = max(volts for volts, _ in candidates)
+    libraries = sorted(path for volts, path in candidates if volts == top)
+    slew, load = 0.1, 0.005
+    delays = {}
+    for path in libraries:
+        clock_to_q = liberty.arc_delay_ns(path, "sky130_fd_sc_hd__dfrtp_1", "Q", "CLK", slew, load)
+        gate = liberty.arc_delay_ns(path, "sky130_fd_sc_hd__a21o_1", "X", "A1", slew, load)
+        inverter = liberty.arc_delay_ns(path, "sky130_fd_sc_hd__inv_1", "Y", "A", slew, load)
+        and_gate = liberty.arc_delay_ns(path, "sky130_fd_sc_hd__and2_1", "X", "A", slew, load)
+        found = {
+            "reset_n": clock_to_q,
+            "track": clock_to_q,
+            # phase decode, word select and thermometer: three gate levels after the registers
+            "ctl": clock_to_q + 3 * gate,
+            "cmp_clk": inverter + and_gate,
+        }
+        for key, value in found.items():
+            delays[key] = max(delays.get(key, 0.0), value)
+    return delays, [path.name for path in libraries]
+
+
+def kit_subcircuits(names, destination):
+    text = CELLS.read_text()
+    out = []
+    for name in names:
+        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+        if found is None:
+            raise RuntimeError(f"{name} not in {CELLS}")
+        out.append(found.group(0))
+    destination.write_text("\n\n".join(out) + "\n")
+
+
+class Schedule:
+    """Clock edges, enable, and the differential input of every conversion."""
+
+    def __init__(self):
+        self.release = 302e-9
+        self.first_start = self.edge_after(self.release, 3)
+        self.conversions = []
+        start = self.first_start
+        for index in range(SINE_SAMPLES):
+            self.conversions.append(("sine", start, None))
+            start += CONVERSION
+        for value in DC_INPUTS:
+            self.conversions.append(("dc", start, value))
+            start += CONVERSION
+        self.conversions.append(("dropped", start, 0.3))
+        self.drop = start + 6.3 * PERIOD
+        self.restore = self.drop + 5.55 * PERIOD
+        start = self.edge_after(self.restore, 3)
+        for value in AFTER_DROP:
+            self.conversions.append(("dc", start, value))
+            start += CONVERSION
+        self.stop = start + PERIOD
+
+    @staticmethod
+    def edge_after(time, count):
+        return (math.floor(time / PERIOD) + count) * PERIOD
+
+    @staticmethod
+    def sampling_edge(start):
+        return start + 3 * PERIOD
+
+    def sine(self, time):
+        first = self.sampling_edge(self.first_start)
+        frequency = SINE_CYCLES / (SINE_SAMPLES * CONVERSION)
+        return SINE_AMPLITUDE * math.cos(2 * math.pi * frequency * (time - first))
+
+    def differential(self):
+        """PWL points of the differential input; each change starts 10 ns after a sampling edge."""
+        points = []
+        step = 0.25e-9
+        time = 0.0
+        for kind, start, value in self.conversions:
+            end = self.sampling_edge(start) + 10e-9
+            while time < end:
+                points.append((time, self.sine(time) if kind == "sine" else value))
+                time += step
+        last = self.conversions[-1][2]
+        points.append((self.stop, last))
+        return points
+
+
+def write_deck(directory, schedule, delays, corner):
+    vdd = corner["vdd"]
+    vcm = corner["vcm"]
+    vref = corner["vref"]
+    differential = schedule.differential()
+    positive = " ".join(f"{t:.4e} {vcm + v / 2:.6f}" for t, v in differential)
+    negative = " ".join(f"{t:.4e} {vcm - v / 2:.6f}" for t, v in differential)
+    ramp = 200e-9
+    enable = (f"0 0 {schedule.release:.4e} 0 {schedule.release + 0.1e-9:.4e} {vdd} "
+              f"{schedule.drop:.4e} {vdd} {schedule.drop + 0.1e-9:.4e} 0 "
+              f"{schedule.restore:.4e} 0 {schedule.restore + 0.1e-9:.4e} {vdd}")
+    buffers = []
+    for name in LOGIC_OUTPUTS:
+        key = "ctl" if name.startswith("ctl") else name
+        delay = delays[key] * 1e-9
+        buffers.append(f"adly_{name} d_{name} dd_{name} delay_{key}")
+        buffers.append(f"abr_{name} [dd_{name}] [a_{name}] to_analog")
+        buffers.append(f"xbuf_{name} a_{name} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2")
+    models = "\n".join(
+        f".model delay_{key} d_buffer rise_delay={value * 1e-9:.4e} fall_delay={value * 1e-9:.4e}"
+        for key, value in delays.items())
+    ctl = " ".join(f"ctl{bit}" for bit in range(9))
+    outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    code_bits = " ".join(f"d_code{bit}" for bit in range(7, -1, -1))
+    deck = f"""kairn whole-circuit conversion
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/kairn_core.spice
+.include kit_cells.spice
+
+* supplies, analog measured apart from the logic cells
+vdda vdd 0 pwl(0 0 {ramp:.4e} {vdd})
+vddl vddl 0 pwl(0 0 {ramp:.4e} {vdd})
+vrefs vref_source 0 pwl(0 0 {ramp:.4e} {vref})
+xrref vref_source vref sky130_fd_pr__res_generic_po w=1 l=0.98
+
+* input through the source resistors
+vinp inp_source 0 pwl({positive})
+vinn inn_source 0 pwl({negative})
+xrinp inp_source vinp 0 sky130_fd_pr__res_high_po_1p41 l=3.13
+xrinn inn_source vinn 0 sky130_fd_pr__res_high_po_1p41 l=3.13
+
+* clock and enable through kit buffers
+vclk clock_source 0 pulse(0 {vdd} 0 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})
+xbclk clock_source 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
+ven enable_source 0 pwl({enable})
+xben enable_source 0 0 vddl vddl enable sky130_fd_sc_hd__buf_2
+
+* logic rtl, outputs delayed by the liberty corner into kit buffers
+aclk [clk enable decision] [d_clk d_enable d_decision] to_digital
+asar [d_clk d_enable d_decision] [{outputs} d_valid {code_bits}] sar
+.model sar d_cosim simulation="ivlng" sim_args=["kairn_sar_cosim"] delay=1e-12
+.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
+{models}
+{chr(10).join(buffers)}
+
+* the decision register
+xdecision clk cmp reset_n 0 0 vddl vddl decision sky130_fd_sc_hd__dfrtp_1
+
+xcore vinp vinn track cmp_clk {ctl} cmp vref vdd 0 kairn_core
+
+.options method=gear
+.tran 20p {schedule.stop:.4e}
+.control
+set num_threads=1
+set filetype=binary
+run
+write convert.raw v(inp_source) v(inn_source) v(xcore.xdac.topgate) v(xcore.topp) v(xcore.topn) v(xcore.cmp_clk_buf) i(vdda) i(vrefs) v(vref_source) v(vdd)
+.endc
+.end
+"""
+    (directory / "convert.sp").write_text(deck)
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def analyse(directory, schedule, vdd, vref):
+    waves = rawfile.read(directory / "convert.raw")
+    time = waves["time"]
+    topgate = waves["v(xcore.xdac.topgate)"]
+    differential = waves["v(inp_source)"] - waves["v(inn_source)"]
+    instants = crossings(time, topgate, vdd / 2, rising=False)
+    instants = instants[instants > schedule.first_start]
+    expected = [schedule.sampling_edge(start) for _, start, _ in schedule.conversions]
+    if len(instants) != len(expected):
+        raise RuntimeError(f"{len(instants)} sampling instants for {len(expected)} conversions")
+    for instant, edge in zip(instants, expected):
+        if not 0 < instant - edge < 3e-9:
+            raise RuntimeError(f"sampling at {instant * 1e9:.3f} ns, edge at {edge * 1e9:.3f} ns")
+    sampled = np.interp(instants, time, differential)
+
+    records = measure.read_codes(directory / "codes.txt")
+    judged = [index for index, (kind, _, _) in enumerate(schedule.conversions) if kind != "dropped"]
+    if len(records) != len(judged):
+        raise RuntimeError(f"{len(records)} codes for {len(judged)} judged conversions")
+    codes, inputs, lines = [], [], []
+    for index, (time_ns, code) in zip(judged, records):
+        latency = time_ns * 1e-9 - instants[index]
+        if not 9 * PERIOD < latency < 10 * PERIOD:
+            raise RuntimeError(f"code at {time_ns} ns is {latency * 1e9:.2f} ns after its sample")
+        codes.append(code)
+        inputs.append(sampled[index])
+        lines.append(f"{instants[index] * 1e9:.4f} {sampled[index]:.6f} {code}")
+    (directory / "samples.txt").write_text("\n".join(lines) + "\n")
+
+    errors = measure.code_errors_lsb(codes, inputs)
+    dc_codes = [codes[judged.index(i)] for i, (kind, _, value) in enumerate(schedule.conversions)
+                if kind == "dc" and value in DC_INPUTS]
+    full_scale_error = max(abs(dc_codes[0] - 253), abs(dc_codes[1] - 2))
+
+    # analog power over the sine conversions, supply and reference sources
+    begin = schedule.first_start
+    end = begin + SINE_SAMPLES * CONVERSION
+    window = (time >= begin) & (time <= end)
+    power = -(waves["v(vdd)"] * waves["i(vdda)"] + waves["v(vref_source)"] * waves["i(vrefs)"])
+    analog_power = np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])
+
+    # top-plate movement in the last 0.5 ns before the comparator edge of cycle 4
+    top = waves["v(xcore.topp)"] - waves["v(xcore.topn)"]
+    comparator_edges = crossings(time, waves["v(xcore.cmp_clk_buf)"], vdd / 2, rising=True)
+    movements, alphas = [], []
+    for index in judged[:SINE_SAMPLES]:
+        start = schedule.conversions[index][1]
+        edges = comparator_edges[(comparator_edges > start + 3 * PERIOD)
+                                 & (comparator_edges < start + 5 * PERIOD)]
+        if len(edges) != 2:
+            raise RuntimeError(f"{len(edges)} comparator edges in cycles 3 and 4")
+        before, after = np.interp(edges, time, top)
+        alphas.append(abs(after - before) / (64 * 2 * vref / 256))
+        movements.append(abs(np.interp(edges[1], time, top) - np.interp(edges[1] - 0.5e-9, time, top)))
+    alpha = float(np.median(alphas))
+    settle = max(movements) / (alpha * measure.LSB)
+
+    print(f"conversions = {len(codes)}")
+    print("codes = " + " ".join(str(code) for code in codes))
+    print(f"code_error_lsb = {np.abs(errors).max():.4f}")
+    print(f"full_scale_high_code = {dc_codes[0]}")
+    print(f"full_scale_low_code = {dc_codes[1]}")
+    print(f"full_scale_code_error = {full_scale_error}")
+    print(f"offset_lsb = {np.mean(np.asarray(codes) - ((np.asarray(inputs) + 0.9) / measure.LSB - 0.5)):.4f}")
+    print(f"analog_power_uw = {analog_power * 1e6:.3f}")
+    print(f"alpha = {alpha:.4f}")
+    print(f"dac_settle_lsb = {settle:.4f}")
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    corner = {
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vref": float(os.environ["SIGNOFF_VREF"]),
+        "vcm": float(os.environ["SIGNOFF_VCM"]),
+    }
+    delays, libraries = logic_delays(os.environ["SIGNOFF_PROCESS"], corner["vdd"],
+                                     float(os.environ["SIGNOFF_TEMP"]))
+    print("liberty: " + ", ".join(libraries))
+    print("logic delays ns: " + ", ".join(f"{key} {value:.3f}" for key, value in delays.items()))
+    subprocess.run(["iverilog", "-g2012", "-o", str(directory / "kairn_sar_cosim"),
+                    str(ROOT / "rtl/kairn_sar.sv"), str(ROOT / "bench/kairn_sar_cosim.sv")],
+                   check=True)
+    kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")
+    schedule = Schedule()
+    write_deck(directory, schedule, delays, corner)
+    with open(directory / "convert.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=directory, stdout=log,
+                                stderr=subprocess.STDOUT)
+    text = (directory / "convert.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*(Error|.*simulation interrupted)", text, re.M | re.I):
+        raise RuntimeError(f"ngspice failed, see {directory / 'convert.log'}")
+    analyse(directory, schedule, corner["vdd"], corner["vref"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
+        print(f"convert failed: {error}", file=sys.stderr)
+        sys.exit(1)

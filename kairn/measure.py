@@ -1,0 +1,110 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 0.9
+LSB = 2 * FULL_SCALE / 256
+
+
+def spectrum(samples):
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8:
+        raise ValueError("a record needs at least 8 samples")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("the record holds a value that is not finite")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    power[0] = 0.0
+    return power
+
+
+def sfdr_db(samples):
+    # coherent record: the tone is the largest bin, no window
+    power = spectrum(samples)
+    tone = int(np.argmax(power))
+    spurs = np.delete(power, [0, tone])
+    return float(10 * np.log10(power[tone] / spurs.max()))
+
+
+def sinad_db(samples):
+    power = spectrum(samples)
+    tone = int(np.argmax(power))
+    return float(10 * np.log10(power[tone] / (power.sum() - power[tone])))
+
+
+def enob_bits(samples):
+    return (sinad_db(samples) - 1.76) / 6.02
+
+
+def ideal_code(vin):
+    """Code of the ideal +-0.9 V transfer: the largest code whose level lies below vin."""
+    code = math.ceil((vin + FULL_SCALE) / LSB) - 1
+    return min(max(code, 0), 255)
+
+
+def code_errors_lsb(codes, inputs):
+    """Code minus the ideal transfer's code centre, in LSB, with the mean offset removed."""
+    codes = np.asarray(codes, dtype=float)
+    inputs = np.asarray(inputs, dtype=float)
+    if codes.size == 0 or codes.shape != inputs.shape:
+        raise ValueError("codes and inputs must be equal, non-empty lists")
+    centre = (inputs + FULL_SCALE) / LSB - 0.5
+    errors = codes - centre
+    return errors - errors.mean()
+
+
+def levels_from_weights(weights):
+    """DAC level of every code for binary bit weights b0 first, in any unit."""
+    weights = np.asarray(weights, dtype=float)
+    codes = np.arange(2 ** weights.size)
+    bits = (codes[:, None] >> np.arange(weights.size)) & 1
+    return bits @ weights
+
+
+def dnl_inl(levels):
+    """DNL of every code and INL of every transition, end-point fit, in LSB.
+
+    Code k spans from levels[k] to levels[k + 1]."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 4:
+        raise ValueError("a transfer needs at least 4 levels")
+    lsb = (levels[-1] - levels[1]) / (levels.size - 2)
+    dnl = np.diff(levels[1:]) / lsb - 1
+    inl = (levels[1:] - levels[1] - lsb * np.arange(levels.size - 1)) / lsb
+    return np.concatenate([[0.0], dnl]), np.concatenate([[0.0], inl])
+
+
+def worst(results, lower_is_worse):
+    """The (name, value) pair that is worst, from (name, value) pairs in any order."""
+    results = list(results)
+    if not results:
+        raise ValueError("no results to compare")
+    for name, value in results:
+        if not math.isfinite(value):
+            raise ValueError(f"{name} has no finite figure")
+    pick = min if lower_is_worse else max
+    return pick(results, key=lambda pair: pair[1])
+
+
+def read_codes(path):
+    """(time in ns, code) pairs of a code file; any fault in it raises ValueError."""
+    text = Path(path).read_text()
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: truncated, the last line has no end")
+    records = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected time and code, read {line!r}")
+        try:
+            time, code = float(fields[0]), int(fields[1])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed line {line!r}") from None
+        if not 0 <= code <= 255 or not math.isfinite(time):
+            raise ValueError(f"{path}:{number}: out of range {line!r}")
+        if records and time <= records[-1][0]:
+            raise ValueError(f"{path}:{number}: time does not increase")
+        records.append((time, code))
+    if not records:
+        raise ValueError(f"{path}: no codes")
+    return records
