@@ -10,11 +10,11 @@ rtl: $(BUILD)/tb_kairn_sar.vvp $(BUILD)/tb_kairn_reset.vvp $(BUILD)/kairn_sar_co
 
 $(BUILD)/%.vvp: $(RTL) rtl/%.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -s $* -o $@ $^
 
 $(BUILD)/kairn_sar_cosim.vvp: $(RTL) bench/kairn_sar_cosim.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -s kairn_sar_cosim -o $@ $^
 
 logic: $(BUILD)/tb_kairn_sar.vvp $(BUILD)/tb_kairn_reset.vvp
 	vvp -n $(BUILD)/tb_kairn_sar.vvp

@@ -22,6 +22,8 @@ SINE_AMPLITUDE = 0.827
 DC_INPUTS = (0.88, -0.88)
 AFTER_DROP = (-0.45, 0.6)
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
+SAVED = ("v(inp_source) v(inn_source) v(xcore.xdac.topgate) v(xcore.topp) v(xcore.topn) "
+         "v(xcore.cmp_clk_buf) i(vdda) i(vrefs) v(vref_source) v(vdd)")
 LOGIC_OUTPUTS = ["reset_n", "track", "cmp_clk"] + [f"ctl{bit}" for bit in range(8, -1, -1)]
 
 
@@ -184,13 +186,14 @@ xdecision clk cmp reset_n 0 0 vddl vddl decision sky130_fd_sc_hd__dfrtp_1
 
 xcore vinp vinn track cmp_clk {ctl} cmp vref vdd 0 kairn_core
 
+.save {SAVED}
 .options method=gear
-.tran 20p {schedule.stop:.4e}
+.tran 0.1n {schedule.stop:.4e}
 .control
 set num_threads=1
 set filetype=binary
 run
-write convert.raw v(inp_source) v(inn_source) v(xcore.xdac.topgate) v(xcore.topp) v(xcore.topn) v(xcore.cmp_clk_buf) i(vdda) i(vrefs) v(vref_source) v(vdd)
+write convert.raw {SAVED}
 .endc
 .end
 """
@@ -285,7 +288,7 @@ def main():
                                      float(os.environ["SIGNOFF_TEMP"]))
     print("liberty: " + ", ".join(libraries))
     print("logic delays ns: " + ", ".join(f"{key} {value:.3f}" for key, value in delays.items()))
-    subprocess.run(["iverilog", "-g2012", "-o", str(directory / "kairn_sar_cosim"),
+    subprocess.run(["iverilog", "-g2012", "-s", "kairn_sar_cosim", "-o", str(directory / "kairn_sar_cosim"),
                     str(ROOT / "rtl/kairn_sar.sv"), str(ROOT / "bench/kairn_sar_cosim.sv")],
                    check=True)
     kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")

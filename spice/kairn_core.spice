@@ -1,4 +1,5 @@
 * kairn analog core
+.include kairn_strips.spice
 .subckt kairn_core vinp vinn track cmp_clk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp vref vdd vss
 
 * sampling switches

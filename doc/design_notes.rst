@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each failure met while the blocks were designed, with its cause and the fix. The runs named are
+single-bench runs of the schematic with ``signoff sim``.
+
+Comparator input noise
+   The first comparator had a strong tail and 2 by 2 µm input devices. The pair ran in strong
+   inversion (gm/id about 3.5) and the hand estimate of input noise was 0.84 mV against a budget
+   of 0.45 mV. The tail now limits the pair's current, the pair is 12 µm a side in four fingers,
+   and about 10 fF of integration capacitance sits on each drain, which brings the estimate to
+   0.35 mV at tt and 0.46 mV at ff_hot. A weaker tail was tried and left out, because it gained
+   almost nothing at ff_hot and slowed ss_cold by up to 0.3 ns.
+
+Strip capacitors missing from the benches
+   kairn_core instantiated kairn_strips without including its file, and kairn_strips is not a
+   listed cell, so every bench that loads the core stopped with an unknown subcircuit. The core
+   file now includes kairn_strips.spice, which the layout script writes.
+
+Reset test and power-up
+   The first reset test declared enable with an initial value of 0. An initializer produces no
+   event, so the asynchronous resets never fired before the first clock edge and every output read
+   unknown for half a cycle. The test now drives enable low from an unknown value at power-up, as
+   the pin is in silicon, and the outputs are known 0.5 ns later.
+
+Comparator tail floating in reset
+   In reset the comparator's tail node was left floating. It drifted with the conversion's
+   history (from 495 mV to 382 mV over a frame at ff_hot) and pulled both top plates through the
+   input pair's gate capacitance, with a tail of several nanoseconds after each DAC step. The DAC
+   settling error at ff_hot read 0.103 LSB against 0.1 LSB, and 3e-4 LSB with the comparator
+   replaced by two capacitors. An NMOS now holds the tail at ground in reset, so every decision
+   starts from the same state. The settling error at ff_hot is now 2.5e-4 LSB, and the
+   comparator's decision at ss_cold slowed from 1.36 ns to 1.46 ns.
+
+Driver enable delay
+   The delay from track to the drivers was first a chain of long-channel inverters, which
+   spread from 0.49 ns to 1.27 ns over the corners, outside the 0.6 to 1.0 ns window between the
+   bootstrap segments turning off and the comparator's first decision. A MIM capacitor in its
+   place added 11% of its own corner spread. The delay is now a poly resistor into a PMOS gate
+   capacitor, followed by a NAND that makes both enables from one node, and spans 0.62 ns to
+   0.95 ns.
+
+DAC settling at ss_cold
+   With the real strip loads (b5 at 11.6 fF, each unary net at 17.8 fF, and the kick from the
+   facing strips) the settling error at ss_cold was 0.156 LSB. The b4, b5 and unary driver pairs
+   were widened, and the error is 0.012 LSB. The top-plate switch at 1 µm was 23 kΩ at ss_cold
+   and is now 2 µm wide.
+
+Strip weights moved by their neighbours
+   The top plate couples through the gaps of a row to the strip behind, which shifted weights by
+   up to 1.4 units. A first correction loop diverged, because each trim moved the neighbouring
+   strips. The script now leaves trim room after each weight's longest piece and damps the
+   loop. The largest trim is -2.55 µm on b5, which the extraction comparison will have to
+   confirm. A met3 spine for the top-plate rows added 2.1 fF of fringe and was moved to met4.
+
+Bootstrap stress at turn-off
+   The gate pull-down's cascode saw 2.4 V to 2.6 V when it pulled down a fully boosted gate. The
+   bottom plate of the boost capacitor is now reset first, which pulls the gate down by vin and
+   turns the segments off, then the boost PMOS turns off, and the cascoded pull-down acts last.
+   Further steps on the way: the bottom plate swung to -0.35 V at turn-on until the reset was
+   held two stages past the kick; the cascode's source overshot vdd until its hold PMOS was
+   widened to 1.68 µm; the gate lagged the top plate during reset until the boost PMOS was
+   widened to 3.36 µm; the reset gate's middle node was kicked below ground until its two series
+   NMOS were swapped; long-channel delay stages raised the overshoot at ff_hot to 2.15 V and were
+   replaced by minimum-length stages; turn-off took 0.65 ns to 0.82 ns at ss_cold until the input
+   RC was removed and the kick taken from the fourth stage; and the N-side gate outran the
+   64-unit strips (Vgd 1.96 V at tt) until the bottom-plate-to-vin device was halved to 0.5 µm.
+
+Fault choice for the bootstrap
+   Moving the boost PMOS's well to vdd was the first planted fault considered. It raised the
+   largest device voltage at tt to 1.952 V, only 2 mV over the row, because the forward-biased
+   well clamps the boosted node. The planted fault instead bypasses the pull-down's cascode,
+   which puts 3.36 V across the pull-down at tt.

@@ -1,0 +1,88 @@
+* kairn bootstrapped sampling switch
+.subckt kairn_bootstrap vin track out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 vdd vss
+
+* phase delay chain
+* min size, delay only
+xmn1 track1 track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp1 track1 track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn2 track2 track1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp2 track2 track1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn3 track3 track2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp3 track3 track2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* drives the kick pair, the nor and kick1, and holds kick against pgate's swing
+xmn4 kick track3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp4 kick track3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* min size, delay only
+xmn5 kick1 kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp5 kick1 kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* holds kick2 against the nand's output swing
+xmn6 kick2 kick1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp6 kick2 kick1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* reset, nand of track2 and kick2
+* The bottom plate is reset first when track falls and released last when it rises, two
+* stages after the kick, so that it never floats below vss while the boosted gate charges.
+* drives the 2 um reset, 6 fF
+xmnr1 reset kick2 nreset vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnr2 nreset track2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpr1 reset track2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpr2 reset kick2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* release, nor of track2 and kick
+* The gate pull-down starts last, once the reset has taken the boosted gate down by vin,
+* because the cascode would otherwise see the full boosted gate across it.
+* min nmos, series pmos doubled, 4 fF
+xmnl1 release track2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnl2 release kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpl1 prelease track2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmpl2 release kick prelease vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* boost capacitor
+* 8 x 8 um mim, 128 fF, five times the boosted gate's load
+xcboost bottom top sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* recharge, gate on the boosted gate, well on top, refills top within the hold
+xmcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* bottom plate reset, pulls the plate down against the input device within 0.2 ns at ss_cold
+xmreset bottom reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottom plate to vin, half a 64-unit segment so that the boost never outruns the strips
+xminput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* boost pmos, well on top
+* 3.36 um so that the gate follows top while the reset pulls the plate down
+xmboost gate pgate top top sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* pull-up of pgate, outruns the follower as the gate falls
+xmpoff pgate kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* kick and follower, min size on a 3 fF node
+xmkick pgate kick bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmfollow pgate gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate pull-down
+* cascode, gate at vdd, takes the boosted gate's excess over vdd
+xmcascode gate vdd middle vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down, boosted gate from vdd to off within 0.2 ns at ss_cold
+xmpull middle release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds middle at vdd while tracking, stiff against the edges of release and the gate
+xmhold middle release vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* switch segments, one per strip net
+* 64-unit cells, 15 fF each, time constant well under the 1 kohm source's
+xms6 out6 gate vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms7 out7 gate vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms8 out8 gate vin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 32 units, 7 fF
+xms5 out5 gate vin vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 16 units and less, 4 fF or less, min size
+xms4 out4 gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms3 out3 gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms2 out2 gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms1 out1 gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xms0 out0 gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* termination unit
+xms9 out9 gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads, estimates
+* boosted gate to ten segments, 30 um
+cwgate gate vss 3f
+* top plate to the boost and recharge pmos, 15 um
+cwtop top vss 1.5f
+.ends

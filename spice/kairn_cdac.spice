@@ -1,0 +1,73 @@
+* kairn dac array
+.include kairn_dacdrv.spice
+
+.subckt kairn_cdac topp topn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 track vref vdd vss
+
+* top-plate switch gate
+* minimum first stage keeps the load on track small
+xtgp1 trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtgn1 trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two switch gates and wire, falls about 0.1 ns after track
+xtgp2 topgate trackb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtgn2 topgate trackb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* top-plate switches
+* lvt for overdrive at 0.9 v with body effect, 12 kohm at ss_cold, a 0.9 ns time constant with the top plate;
+* equal devices on one gate keep the charge injection common mode
+xswp topp topgate vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn topn topgate vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* driver enable delay
+* poly resistor into a pmos gate held in inversion sets the 0.6 to 1.0 ns wait after track falls;
+* a mim cap would add its own corner spread to the resistor's, so the gate oxide carries the charge
+* inverter small next to the resistor's 32 kohm
+xdlp1 dlyin track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdln1 dlyin track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 32 kohm into 20 ff of gate oxide, about 0.45 ns of the wait
+xdlr dlyin dlyrc vss sky130_fd_pr__res_high_po_0p35 l=28.5
+xdlc vdd dlyrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* enable: enb low once track is low and the delayed copy has risen, high again when track rises
+* ten nor inputs and the en inverter
+xenbp1 enb trackb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xenbp2 enb dlyrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xenbn1 enb trackb enbmid vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xenbn2 enbmid dlyrc vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* ten nand inputs
+xenp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xenn en enb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* driver pairs
+* 1 to 4 ff per net, minimum pairs settle within 1 ns at ss_cold
+xdrv0 ctl0 en enb d0 db0 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
+xdrv1 ctl1 en enb d1 db1 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
+xdrv2 ctl2 en enb d2 db2 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
+xdrv3 ctl3 en enb d3 db3 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
+* 7.7 ff per net, 0.1 lsb within 2.5 ns at ss_cold
+xdrv4 ctl4 en enb d4 db4 vref vdd vss kairn_dacdrv wup=1.4 wdown=0.42
+* 11.6 ff per net, 0.1 lsb within 2.5 ns at ss_cold with the neighbours' kicks
+xdrv5 ctl5 en enb d5 db5 vref vdd vss kairn_dacdrv wup=2.0 wdown=0.6
+* unary cells, 17.8 ff per net, 0.1 lsb within 2.5 ns at ss_cold
+xdrv6 ctl6 en enb d6 db6 vref vdd vss kairn_dacdrv wup=2.2 wdown=0.7
+xdrv7 ctl7 en enb d7 db7 vref vdd vss kairn_dacdrv wup=2.2 wdown=0.7
+xdrv8 ctl8 en enb d8 db8 vref vdd vss kairn_dacdrv wup=2.2 wdown=0.7
+* termination unit held at zero
+xdrv9 vss en enb d9 db9 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
+
+* estimated wire loads, array routing
+cwctl0 ctl0 vss 1.5f
+cwctl1 ctl1 vss 1.5f
+cwctl2 ctl2 vss 1.5f
+cwctl3 ctl3 vss 1.5f
+cwctl4 ctl4 vss 1.5f
+cwctl5 ctl5 vss 1.5f
+cwctl6 ctl6 vss 1.5f
+cwctl7 ctl7 vss 1.5f
+cwctl8 ctl8 vss 1.5f
+cwen en vss 4f
+cwenb enb vss 4f
+cwtopgate topgate vss 1f
+cwtrack track vss 1f
+cwvref vref vss 5f
+.ends
