@@ -79,7 +79,7 @@ meas tran held32 find top at=$&hold32
 
 * alpha from the settled 64-unit steps of each frame
 let alpha = (held192 - held128a + held128b - held64) / vrefcs
-let lsb = alpha * 1.8 / 256
+let lsb = abs(alpha) * 1.8 / 256
 let error128a = abs(fast128a - held128a) / lsb
 let error192 = abs(fast192 - held192) / lsb
 let error160 = abs(fast160 - held160) / lsb

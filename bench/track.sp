@@ -63,6 +63,10 @@ set chain = ( $chain m.xcore.xbsn.xmn6.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmp
 set chain = ( $chain m.xcore.xbsn.xmnr2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmpr1.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmpr2.msky130_fd_pr__pfet_01v8 )
 set chain = ( $chain m.xcore.xbsn.xmnl1.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmnl2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmpl1.msky130_fd_pr__pfet_01v8 )
 set chain = ( $chain m.xcore.xbsn.xmpl2.msky130_fd_pr__pfet_01v8 )
+set chain = ( $chain m.xcore.xbsp.xcaptrack1.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcapkick.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcapkick1.msky130_fd_pr__nfet_01v8 )
+set chain = ( $chain m.xcore.xbsp.xcapkick2.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcaprelease.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcapreset.msky130_fd_pr__nfet_01v8 )
+set chain = ( $chain m.xcore.xbsn.xcaptrack1.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapkick.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapkick1.msky130_fd_pr__nfet_01v8 )
+set chain = ( $chain m.xcore.xbsn.xcapkick2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcaprelease.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapreset.msky130_fd_pr__nfet_01v8 )
 set chainnets = ( v(xcore.xbsp.track1,vss) v(track,vss) v(track,xcore.xbsp.track1) v(xcore.xbsp.track1,vdd) )
 set chainnets = ( $chainnets v(track,vdd) v(xcore.xbsp.track2,vss) v(xcore.xbsp.track1,xcore.xbsp.track2) v(xcore.xbsp.track2,vdd) )
 set chainnets = ( $chainnets v(xcore.xbsp.track3,vss) v(xcore.xbsp.track2,xcore.xbsp.track3) v(xcore.xbsp.track3,vdd) v(xcore.xbsp.kick,vss) )
@@ -89,6 +93,7 @@ set boostnets = ( $boostnets v(xcore.xbsn.pgate,xcore.xbsn.top) v(xcore.xbsn.pga
 
 set pulldown = ( m.xcore.xbsp.xmcascode.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmpull.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmhold.msky130_fd_pr__pfet_01v8 )
 set pulldown = ( $pulldown m.xcore.xbsn.xmcascode.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmpull.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmhold.msky130_fd_pr__pfet_01v8 )
+set pulldown = ( $pulldown m.xcore.xbsp.xcapmiddle.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapmiddle.msky130_fd_pr__nfet_01v8 )
 set pulldownnets = ( v(xcore.xbsp.gate,xcore.xbsp.middle) v(vdd,xcore.xbsp.middle) v(vdd,xcore.xbsp.gate) v(vss,xcore.xbsp.middle) )
 set pulldownnets = ( $pulldownnets v(xcore.xbsp.release,vss) v(xcore.xbsp.release,xcore.xbsp.middle) v(xcore.xbsp.release,vdd) v(xcore.xbsn.gate,xcore.xbsn.middle) )
 set pulldownnets = ( $pulldownnets v(vdd,xcore.xbsn.middle) v(vdd,xcore.xbsn.gate) v(vss,xcore.xbsn.middle) v(xcore.xbsn.release,vss) )

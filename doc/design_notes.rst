@@ -66,6 +66,23 @@ Bootstrap stress at turn-off
    RC was removed and the kick taken from the fourth stage; and the N-side gate outran the
    64-unit strips (Vgd 1.96 V at tt) until the bottom-plate-to-vin device was halved to 0.5 µm.
 
+Bootstrap overshoot at ff_hot
+   At ff_hot (1.89 V) the largest device voltage in the bootstrap read 2.022 V against the
+   1.95 V row. The causes were edges overshooting the rails: the boost capacitor's bottom plate
+   dipped to -0.14 V when the reset was released while the top plate still shared charge with the
+   gate, the reset pulled the bottom plate down at about 25 V/ns while the boosted gate lagged,
+   fast input edges kicked the timing nodes past the rail through the drivers' gate-drain
+   overlap, and the gate's rise coupled into vin through the 1 kΩ source. The fixes were a 40 fF
+   gate-oxide load that delays the reset release, a slower kick device and a halved kick driver,
+   a 10 fF load on the reset node, 2 fF loads on five timing nodes with a wider hold device, a
+   stronger pull-down and cascode to win back the lost time, and a 20 fF MIM capacitor from vin
+   to vss. The figure came down to 1.9506 V, which still misses the row by 0.6 mV. The bench's own
+   kit buffer already puts 1.946 V on track at ff_hot, so a rail-to-rail node has about 4 mV of
+   room, and the remaining pairs all sit within 5 mV of the limit. The row stays pending. Steps
+   tried and dropped on the way: a long-channel kick device alone, a weaker reset driver, a
+   long-channel reset gate, a 3 µm reset device, loads on every timing node (the segments then
+   turned off 0.58 ns after track at ss_cold) and a 4.5 µm hold device.
+
 Fault choice for the bootstrap
    Moving the boost PMOS's well to vdd was the first planted fault considered. It raised the
    largest device voltage at tt to 1.952 V, only 2 mV over the row, because the forward-biased
