@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build/rtl
 RTL := rtl/kairn_sar.sv
 
-.PHONY: all rtl logic strips test convert signoff clean
+.PHONY: all rtl logic strips test check convert signoff clean
 
 all: rtl strips
 
@@ -25,6 +25,13 @@ strips:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the tests: the measurement code's own tests, then sign-off on every configuration in signoff/
+check: test
+	@status=0; for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  signoff run "$$config" || status=1; \
+	done; exit $$status
 
 convert:
 	signoff sim signoff/kairn.toml convert --corner tt

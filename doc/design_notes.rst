@@ -43,8 +43,9 @@ Driver enable delay
 DAC settling at ss_cold
    With the real strip loads (b5 at 11.6 fF, each unary net at 17.8 fF, and the kick from the
    facing strips) the settling error at ss_cold was 0.156 LSB. The b4, b5 and unary driver pairs
-   were widened, and the error is 0.012 LSB. The top-plate switch at 1 µm was 23 kΩ at ss_cold
-   and is now 2 µm wide.
+   were widened, and the error read 0.012 LSB. The top-plate switch at 1 µm was 23 kΩ at ss_cold
+   and is now 2 µm wide. The drivers were widened again for the comparator's kick (below), after
+   which the dac bench read 3.3e-4 LSB at ss_cold.
 
 Strip weights moved by their neighbours
    The top plate couples through the gaps of a row to the strip behind, which shifted weights by
@@ -88,3 +89,29 @@ Fault choice for the bootstrap
    largest device voltage at tt to 1.952 V, only 2 mV over the row, because the forward-biased
    well clamps the boosted node. The planted fault instead bypasses the pull-down's cascode,
    which puts 3.36 V across the pull-down at tt.
+
+Decision threshold moved by the comparator's kick
+   The first convert run at tt read every code near the ends of the range one code toward
+   mid-scale, a gain error that left code_error_lsb at 1.61 against 1.5 LSB. It was taken at
+   first for history in the comparator, but the comparator is reset between decisions. The cause
+   is its clock edge: as the tail rises, the input pair's channels form and draw about 29 fC of
+   common-mode charge from each top plate, about 260 mV. Near full scale one top plate's strips
+   hang on the drivers' lvt pull-ups (7.6 kΩ for a unary cell at tt) and the other's on their
+   NMOS pull-downs (1.2 kΩ), so the bottom plates recover from the kick at different rates while
+   the comparator decides, and the common-mode kick becomes a differential error. The threshold
+   bench, which tries codes 254 and 253 (and 2 and 3) through the whole core and moves the input
+   by bisection until the last decision flips, read 1.04 top-plate LSB at tt. Each driver pair's
+   pull-up and pull-down now have equal resistance at tt, and both were widened so that the lvt
+   pull-ups' spread over the corners leaves little: with pull-ups four times wider and the
+   pull-downs matched to them the bench read 0.08 LSB at tt, 0.03 at ss_cold and 0.30 at ff_hot,
+   and at twice those widths 0.026 at tt, 0.026 at ss_cold, 0.028 at ss_hot and 0.029 at ff_hot.
+   In that step the smallest weights' pull-downs had been lengthened to 0.5 µm to reach their
+   pull-ups' resistance; at turn-off their channel charge pushed the small strips about 0.1 V
+   below ground and raised the largest voltage across the bootstrap's segments at ff_hot from
+   1.9506 V to 1.965 V. They are back at minimum length and width (2 kΩ), with 8.4 µm pull-ups
+   to match, and the segments read 1.9506 V again; the threshold bench read 0.026 LSB at tt and
+   0.029 at ff_hot with these sizes. Kick compensation
+   capacitors from the top plates to the comparator's inverted clock (2.5 fF a side) were tried
+   first on a shorter bench and only brought the shift from about 5.5 mV to 1.8 mV at tt; a
+   capacitor would not track the input pair over the corners either, and was dropped. The row
+   comparator_threshold holds the figure at 0.2 LSB at every corner.

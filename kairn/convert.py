@@ -274,7 +274,7 @@ def analyse(directory, schedule, vdd, vref):
     print(f"offset_lsb = {np.mean(np.asarray(codes) - ((np.asarray(inputs) + 0.9) / measure.LSB - 0.5)):.4f}")
     print(f"analog_power_uw = {analog_power * 1e6:.3f}")
     print(f"alpha = {alpha:.4f}")
-    print(f"dac_settle_lsb = {settle:.4f}")
+    print(f"dac_settle_lsb = {settle:.3e}")
 
 
 def main():

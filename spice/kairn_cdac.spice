@@ -39,21 +39,29 @@ xenp en enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd
 xenn en enb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * driver pairs
-* 1 to 4 ff per net, minimum pairs settle within 1 ns at ss_cold
-xdrv0 ctl0 en enb d0 db0 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
-xdrv1 ctl1 en enb d1 db1 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
-xdrv2 ctl2 en enb d2 db2 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
-xdrv3 ctl3 en enb d3 db3 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
-* 7.7 ff per net, 0.1 lsb within 2.5 ns at ss_cold
-xdrv4 ctl4 en enb d4 db4 vref vdd vss kairn_dacdrv wup=1.4 wdown=0.42
-* 11.6 ff per net, 0.1 lsb within 2.5 ns at ss_cold with the neighbours' kicks
-xdrv5 ctl5 en enb d5 db5 vref vdd vss kairn_dacdrv wup=2.0 wdown=0.6
-* unary cells, 17.8 ff per net, 0.1 lsb within 2.5 ns at ss_cold
-xdrv6 ctl6 en enb d6 db6 vref vdd vss kairn_dacdrv wup=2.2 wdown=0.7
-xdrv7 ctl7 en enb d7 db7 vref vdd vss kairn_dacdrv wup=2.2 wdown=0.7
-xdrv8 ctl8 en enb d8 db8 vref vdd vss kairn_dacdrv wup=2.2 wdown=0.7
-* termination unit held at zero
-xdrv9 vss en enb d9 db9 vref vdd vss kairn_dacdrv wup=0.84 wdown=0.42
+* the comparator's clock edge draws about 29 fc of common-mode charge from each top plate; near full
+* scale one side's strips hang on pull-ups and the other's on pull-downs, so any difference of their
+* resistance turns that kick into a differential error. Each pair's pull-up and pull-down are of
+* equal resistance at tt, and both are wide enough that the lvt pull-ups' spread to ss_cold and
+* ff_hot (x1.55, x0.76) leaves under 0.1 lsb; at half these widths ff_hot read 0.3 lsb.
+* Resistance at tt: pull-ups 16.7 kohm um, pull-downs 0.85 kohm um. Pull-downs stay at minimum
+* length: at l=0.5 their channel charge pushed the small strips 0.1 v below ground at turn-off,
+* which added 15 mv across the bootstrap's segments at ff_hot.
+* 1 to 4 ff per net: 2 kohm each way, the minimum pull-down
+xdrv0 ctl0 en enb d0 db0 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
+xdrv1 ctl1 en enb d1 db1 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
+xdrv2 ctl2 en enb d2 db2 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
+xdrv3 ctl3 en enb d3 db3 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
+* 7.7 ff per net: 1.5 kohm each way
+xdrv4 ctl4 en enb d4 db4 vref vdd vss kairn_dacdrv wup=11.2 wdown=0.57
+* 11.6 ff per net: 1.05 kohm each way
+xdrv5 ctl5 en enb d5 db5 vref vdd vss kairn_dacdrv wup=16 wdown=0.84
+* unary cells, 17.8 ff per net: 0.95 kohm each way
+xdrv6 ctl6 en enb d6 db6 vref vdd vss kairn_dacdrv wup=17.6 wdown=0.9
+xdrv7 ctl7 en enb d7 db7 vref vdd vss kairn_dacdrv wup=17.6 wdown=0.9
+xdrv8 ctl8 en enb d8 db8 vref vdd vss kairn_dacdrv wup=17.6 wdown=0.9
+* termination unit held at zero, sized as the smallest weights
+xdrv9 vss en enb d9 db9 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
 
 * estimated wire loads, array routing
 cwctl0 ctl0 vss 1.5f

@@ -38,10 +38,11 @@ On a fresh machine of the project's kind (SKY130 under `PDK_ROOT`, ngspice with 
 co-simulation, Icarus Verilog, and the `signoff` tool on the path):
 
     make all && make convert      # the whole circuit converting at tt, codes and figures printed
-    bash .ci/run                  # builds everything, runs the tests and sign-off on every configuration
+    make all && make check        # the tests: pytest, then signoff run on every configuration
 
-`make test` runs the measurement code's own tests alone. `signoff sim signoff/kairn.toml BENCH
---corner CORNER` runs one bench at one corner.
+`bash .ci/run` installs what is missing, builds from clean and runs `make check`. `make test` runs
+the measurement code's own tests alone. `signoff sim signoff/kairn.toml BENCH --corner CORNER`
+runs one bench at one corner.
 
 The project needs `signoff`, its sign-off tool, which judges every row of the specification from
 the benches here. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
