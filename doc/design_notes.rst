@@ -94,8 +94,8 @@ Decision threshold moved by the comparator's kick
    The first convert run at tt read every code near the ends of the range one code toward
    mid-scale, a gain error that left code_error_lsb at 1.61 against 1.5 LSB. It was taken at
    first for history in the comparator, but the comparator is reset between decisions. The cause
-   is its clock edge: as the tail rises, the input pair's channels form and draw about 29 fC of
-   common-mode charge from each top plate, about 260 mV. Near full scale one top plate's strips
+   is its clock edge: as the tail rises, the input pair's channels form and draw common-mode
+   charge from each top plate, an estimated 29 fC or 260 mV. Near full scale one top plate's strips
    hang on the drivers' lvt pull-ups (7.6 kΩ for a unary cell at tt) and the other's on their
    NMOS pull-downs (1.2 kΩ), so the bottom plates recover from the kick at different rates while
    the comparator decides, and the common-mode kick becomes a differential error. The threshold
