@@ -27,17 +27,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the tests: the measurement code's own tests, then sign-off on every configuration in signoff/
-check: test
-	@status=0; for config in signoff/*.toml; do \
-	  case "$$config" in *.limits.toml) continue ;; esac; \
-	  signoff run "$$config" || status=1; \
-	done; exit $$status
+check: test signoff
 
 convert:
 	signoff sim signoff/kairn.toml convert --corner tt
 
 signoff:
-	signoff run signoff/kairn.toml
+	@status=0; for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  signoff run "$$config" || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -86,22 +86,31 @@ def worst(results, lower_is_worse):
     return pick(results, key=lambda pair: pair[1])
 
 
+def read_pairs(path, lines, first_number, kind, what):
+    """(line number, time, value) of each two-column line; a line of another shape, or one that
+    does not parse or holds a value that is not finite, raises ValueError."""
+    for number, line in enumerate(lines, first_number):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: expected time and {what}, read {line!r}")
+        try:
+            time, value = float(fields[0]), kind(fields[1])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unparsed line {line!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise ValueError(f"{path}:{number}: value not finite {line!r}")
+        yield number, time, value
+
+
 def read_codes(path):
     """(time in ns, code) pairs of a code file; any fault in it raises ValueError."""
     text = Path(path).read_text()
     if not text.endswith("\n"):
         raise ValueError(f"{path}: truncated, the last line has no end")
     records = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2:
-            raise ValueError(f"{path}:{number}: expected time and code, read {line!r}")
-        try:
-            time, code = float(fields[0]), int(fields[1])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed line {line!r}") from None
-        if not 0 <= code <= 255 or not math.isfinite(time):
-            raise ValueError(f"{path}:{number}: out of range {line!r}")
+    for number, time, code in read_pairs(path, text.splitlines(), 1, int, "code"):
+        if not 0 <= code <= 255:
+            raise ValueError(f"{path}:{number}: out of range {code}")
         if records and time <= records[-1][0]:
             raise ValueError(f"{path}:{number}: time does not increase")
         records.append((time, code))

@@ -1,9 +1,8 @@
-import math
 import os
 import sys
 from pathlib import Path
 
-from kairn.measure import sfdr_db
+from kairn.measure import read_pairs, sfdr_db
 
 RECORD = 100
 PERIOD = 100e-9
@@ -18,16 +17,7 @@ def read_samples(path, count=RECORD, period=PERIOD):
     if not lines or lines[0].split()[:1] != ["time"]:
         raise ValueError(f"{path}: no header line")
     times, values = [], []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != 2:
-            raise ValueError(f"{path}:{number}: expected time and value, read {line!r}")
-        try:
-            time, value = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: unparsed line {line!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise ValueError(f"{path}:{number}: value not finite {line!r}")
+    for _, time, value in read_pairs(path, lines[1:], 2, float, "value"):
         times.append(time)
         values.append(value)
     if len(values) != count:

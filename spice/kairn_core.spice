@@ -35,7 +35,8 @@ ctopn topn vss 1.0f $ top plate to the comparator, 15 um of met2
 cclk cmp_clk_buf vss 2.0f $ comparator clock, 20 um
 ccmp cmp vss 2.0f $ cmp to the logic edge, 20 um
 ctrack track vss 3.0f $ track to both switches and the dac, 30 um
-* ctl from the logic edge to the drivers, 15 um each
+* ctl from the logic edge to the dac array's pins, 15 um each; the routing inside the array is
+* estimated in kairn_cdac
 cctl0 ctl0 vss 1.5f
 cctl1 ctl1 vss 1.5f
 cctl2 ctl2 vss 1.5f
