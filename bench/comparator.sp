@@ -44,7 +44,7 @@ xcapture sys cmp 0 0 vdd vdd captured sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save clk cmp vdd
+save clk cmp vdd inp inn
 tran 5p 46.1n 0 5p
 
 * decisions 1 to 4, each against the opposite previous state
@@ -55,6 +55,7 @@ let vmid = v(vdd)[0]/2
 let clklow = v(clk) lt vmid
 let cmplow = v(cmp) lt vmid
 let cmphigh = v(cmp) gt vmid
+let pindiff = v(inp) - v(inn)
 let k = 1
 while k le 4
   let edge = (k+0.5)*period
@@ -70,11 +71,17 @@ while k le 4
     meas tran cmpdelay integ cmphigh from=$&lead to=$&cmpend
   end
   meas tran held find v(cmp) at=$&sample
+  let before = lead+clkdelay-20e-12
+  meas tran pins find pindiff at=$&before
   let decision = cmpdelay-clkdelay
   let error = 100*abs((sign gt 0)*v(vdd)[0]-held)/v(vdd)[0]
   if k eq 1
     let resolve = decision
     let hold = error
+    let smallest = abs(pins)
+  end
+  if abs(pins) lt smallest
+    let smallest = abs(pins)
   end
   if decision gt resolve
     let resolve = decision
@@ -86,8 +93,10 @@ while k le 4
 end
 let resolve_ns = resolve*1e9
 let hold_error_pct = hold
+let input_mv = smallest*1e3
 print resolve_ns
 print hold_error_pct
+print input_mv
 .endc
 
 .end

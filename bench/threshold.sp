@@ -77,10 +77,10 @@ xcore vinp vinn track cmpclk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp vr
 set num_threads=1
 let vmid = vddcs/2
 * offsets of the differential input from the trial level, volts; frame a keeps its last bit (cmp
-* high) above the level, frame b drops it (cmp low) below -level. 12 mV either side brackets a
-* threshold error of about 1.6 LSB
-let offlo = -0.012
-let offhi = 0.012
+* high) above the level, frame b drops it (cmp low) below -level. 24 mV either side brackets a
+* threshold error of about 3 LSB, room for the comparator's offset under mismatch
+let offlo = -0.024
+let offhi = 0.024
 let loa = offlo
 let hia = offhi
 let lob = offlo
@@ -92,9 +92,9 @@ let rlob = 0
 let rhib = 0
 let lsbtop = 0
 let bracket = 1
-* two runs at the bracket ends, then six halvings: 24 mV / 64, about 0.4 mV of input
+* two runs at the bracket ends, then seven halvings: 48 mV / 128, about 0.4 mV of input
 let n = 0
-while n le 7
+while n le 8
   if n eq 0
     let ta0 = level + loa
     let tb0 = level + lob
@@ -168,8 +168,13 @@ if errb gt erra
 end
 * a bracket that does not hold leaves the threshold outside the search: report it as unmeasured
 if bracket eq 0
-  echo "threshold: the last decision did not flip inside +-12 mV of input"
+  echo "threshold: the last decision did not flip inside +-24 mV of input"
   let threshold_error_lsb = 99
+end
+* the comparator's offset moves both ends alike, the kick's differential error moves them apart
+let kick_lsb = abs((rloa + rhia) / 2 - (rlob + rhib) / 2) / 2 / lsbtop
+if bracket eq 0
+  let kick_lsb = 99
 end
 let lsb_top_mv = lsbtop*1000
 * signed residues at the flip, top-plate mV: positive when the decision needs topp above topn
@@ -177,5 +182,6 @@ let shifta_mv = (rloa + rhia) / 2 * 1000
 let shiftb_mv = (rlob + rhib) / 2 * 1000
 print lsb_top_mv erra errb shifta_mv shiftb_mv
 print threshold_error_lsb
+print kick_lsb
 .endc
 .end

@@ -221,20 +221,27 @@ def analyse(directory, schedule, vdd, vref):
     for instant, edge in zip(instants, expected):
         if not 0 < instant - edge < 3e-9:
             raise RuntimeError(f"sampling at {instant * 1e9:.3f} ns, edge at {edge * 1e9:.3f} ns")
-    sampled = np.interp(instants, time, differential)
 
     records = measure.read_codes(directory / "codes.txt")
     judged = [index for index, (kind, _, _) in enumerate(schedule.conversions) if kind != "dropped"]
     if len(records) != len(judged):
         raise RuntimeError(f"{len(records)} codes for {len(judged)} judged conversions")
-    codes, inputs, lines = [], [], []
-    for index, (time_ns, code) in zip(judged, records):
+    for index, (time_ns, _) in zip(judged, records):
         latency = time_ns * 1e-9 - instants[index]
         if not 9 * PERIOD < latency < 10 * PERIOD:
             raise RuntimeError(f"code at {time_ns} ns is {latency * 1e9:.2f} ns after its sample")
+
+    # the charge is set before the switch gate's crossing, by the top-plate switch's R times C_top
+    sine = [position for position, index in enumerate(judged) if schedule.conversions[index][0] == "sine"]
+    delay, _ = measure.aperture_fit([records[position][1] for position in sine],
+                                    [instants[judged[position]] for position in sine], time, differential)
+    sampled = np.interp(instants - delay, time, differential)
+
+    codes, inputs, lines = [], [], []
+    for index, (_, code) in zip(judged, records):
         codes.append(code)
         inputs.append(sampled[index])
-        lines.append(f"{instants[index] * 1e9:.4f} {sampled[index]:.6f} {code}")
+        lines.append(f"{(instants[index] - delay) * 1e9:.4f} {sampled[index]:.6f} {code}")
     (directory / "samples.txt").write_text("\n".join(lines) + "\n")
 
     errors = measure.code_errors_lsb(codes, inputs)
@@ -267,6 +274,7 @@ def analyse(directory, schedule, vdd, vref):
 
     print(f"conversions = {len(codes)}")
     print("codes = " + " ".join(str(code) for code in codes))
+    print(f"aperture_delay_ns = {delay * 1e9:.4f}")
     print(f"code_error_lsb = {np.abs(errors).max():.4f}")
     print(f"full_scale_high_code = {dc_codes[0]}")
     print(f"full_scale_low_code = {dc_codes[1]}")

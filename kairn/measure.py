@@ -53,6 +53,25 @@ def code_errors_lsb(codes, inputs):
     return errors - errors.mean()
 
 
+def aperture_fit(codes, instants, time, signal, span=10e-9, step=1e-12):
+    """Aperture delay and offset of a converter, by least squares.
+
+    Each code is matched to the ideal code centre of the input taken a delay before its nominal
+    instant; the delay is searched on a grid of step over +-span and the offset, in LSB, is the
+    mean residual at the best delay. A positive delay means the charge was set before the instant."""
+    codes = np.asarray(codes, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if codes.size < 3 or codes.shape != instants.shape:
+        raise ValueError("the fit needs at least 3 codes, one for each instant")
+    delays = np.arange(-span, span + step / 2, step)
+    centres = (np.interp(instants[None, :] - delays[:, None], time, signal) + FULL_SCALE) / LSB - 0.5
+    residuals = codes[None, :] - centres
+    offsets = residuals.mean(axis=1)
+    cost = ((residuals - offsets[:, None]) ** 2).sum(axis=1)
+    best = int(np.argmin(cost))
+    return float(delays[best]), float(offsets[best])
+
+
 def levels_from_weights(weights):
     """DAC level of every code for binary bit weights b0 first, in any unit."""
     weights = np.asarray(weights, dtype=float)

@@ -91,3 +91,39 @@ def test_bad_code_files_fail(name):
 def test_missing_code_file_fails():
     with pytest.raises(OSError):
         measure.read_codes(f"{CASES}/no_such_file.txt")
+
+
+def sine_record(delay, codes_from=None):
+    """Codes of an ideal converter sampling a sine a delay before each nominal instant."""
+    time = np.arange(0, 2e-6, 0.25e-9)
+    signal = 0.827 * np.cos(2 * np.pi * 1.875e6 * time)
+    instants = 30e-9 + 100e-9 * np.arange(16)
+    codes = [measure.ideal_code(v) for v in np.interp(instants - delay, time, signal)]
+    return codes, instants, time, signal
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 0.8e-9])
+def test_aperture_fit_returns_a_known_delay(delay):
+    codes, instants, time, signal = sine_record(delay)
+    found, offset = measure.aperture_fit(np.array(codes) + 2, instants, time, signal)
+    assert found == pytest.approx(delay, abs=0.1e-9)
+    assert offset == pytest.approx(2.0, abs=0.2)
+
+
+def test_aperture_fit_of_a_swapped_slope_falls_outside_the_window():
+    # an input that leads instead of lagging gives a negative delay, which the window refuses
+    codes, instants, time, signal = sine_record(-0.6e-9)
+    found, _ = measure.aperture_fit(codes, instants, time, signal)
+    assert found == pytest.approx(-0.6e-9, abs=0.1e-9)
+    assert not 0 <= found <= 1.5e-9
+
+
+def test_aperture_fit_finds_a_slipped_cycle():
+    codes, instants, time, signal = sine_record(8.33e-9)
+    found, _ = measure.aperture_fit(codes, instants, time, signal)
+    assert found > 1.5e-9
+
+
+def test_aperture_fit_refuses_a_short_record():
+    with pytest.raises(ValueError):
+        measure.aperture_fit([1, 2], [0.0, 1e-9], np.array([0.0, 1.0]), np.array([0.0, 0.0]))
