@@ -60,7 +60,12 @@ while n le 15
   reset
   save v(inp) v(inn) v(cmp) v(clk)
   tran 5p $&tstop
+  let edge = -1
   meas tran edge when v(clk)=$&vmid rise=1
+  if edge lt 0
+    let bracket = 0
+    let edge = 3e-9
+  end
   let before = edge-20e-12
   let pindiff = v(inp) - v(inn)
   meas tran pins find pindiff at=$&before
@@ -90,7 +95,7 @@ while n le 15
   destroy all
   let n = n+1
 end
-* a bracket that does not hold leaves the flip outside the search, and no figure is printed
+* a bracket that does not hold, or a clock edge not found, prints no figure
 if bracket eq 1
   let offset_mv = (pinslow+pinshigh)/2*1e3
   let resolution_mv = abs(pinshigh-pinslow)*1e3
