@@ -1,10 +1,13 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 BUILD := build/rtl
 RTL := rtl/kairn_sar.sv
+DRAWN := kairn_comparator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all rtl logic strips test check convert signoff clean
+.PHONY: all rtl logic strips layout test check convert signoff crossings clean
 
-all: rtl strips
+all: rtl strips layout
 
 rtl: $(BUILD)/tb_kairn_sar.vvp $(BUILD)/tb_kairn_reset.vvp $(BUILD)/kairn_sar_cosim.vvp
 
@@ -23,6 +26,16 @@ logic: $(BUILD)/tb_kairn_sar.vvp $(BUILD)/tb_kairn_reset.vvp
 strips:
 	$(PYTHON) layout/kairn_strips.py
 
+# each cell is drawn in a folder of its own, since the device generators' cells carry hashed names
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/kairn_cdac.gds: strips
+
+build/gds/%.gds: layout/%.tcl spice/%.spice
+	rm -rf build/gds/$* && mkdir -p build/gds/$*
+	cd build/gds/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@ || { echo "$@ was not written, see build/gds/$*/magic.log"; exit 1; }
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -37,6 +50,21 @@ signoff:
 	  case "$$config" in *.limits.toml) continue ;; esac; \
 	  signoff run "$$config" || status=1; \
 	done; exit $$status
+
+# each block's shortest bench at the crossings, outside CI: ss at 1.89 V and 0 C, ff at 1.71 V and
+# 100 C, and the passives against the transistors; doc/crossings.rst records the figures
+CROSSING_BENCHES := track comparator dac
+CROSSINGS := ss_cold@vdd=1.89 ff_hot@vdd=1.71 ss_passives_low ff_passives_high
+
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%@*}; at=$${crossing#$$corner}; at=$${at#@}; \
+	  name=$$bench-$$corner$${at:+-$$at}; \
+	  signoff sim crossings/kairn_crossings.toml $$bench --corner $$corner $${at:+--at $$at} -j 1 \
+	    --out build/crossings/$$name > build/crossings/$$name.log 2>&1 || status=1; \
+	  echo "$$name: $$(grep -E '^row ' build/crossings/$$name.log | tr '\n' ' ')"; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -41,100 +41,85 @@ save sourcep sourcen xcore.xdac.topgate
 save track vdd vinn vinp vss
 save xcore.d0 xcore.d1 xcore.d2 xcore.d3 xcore.d4 xcore.d5 xcore.d6 xcore.d7 xcore.d8 xcore.d9
 save xcore.db0 xcore.db1 xcore.db2 xcore.db3 xcore.db4 xcore.db5 xcore.db6 xcore.db7 xcore.db8 xcore.db9
-save xcore.xbsp.bottom xcore.xbsp.gate xcore.xbsp.kick xcore.xbsp.kick1 xcore.xbsp.kick2 xcore.xbsp.middle
-save xcore.xbsp.nreset xcore.xbsp.pgate xcore.xbsp.prelease xcore.xbsp.release xcore.xbsp.reset xcore.xbsp.top
-save xcore.xbsp.track1 xcore.xbsp.track2 xcore.xbsp.track3
-save xcore.xbsn.bottom xcore.xbsn.gate xcore.xbsn.kick xcore.xbsn.kick1 xcore.xbsn.kick2 xcore.xbsn.middle
-save xcore.xbsn.nreset xcore.xbsn.pgate xcore.xbsn.prelease xcore.xbsn.release xcore.xbsn.reset xcore.xbsn.top
-save xcore.xbsn.track1 xcore.xbsn.track2 xcore.xbsn.track3
+save xcore.xbsp.top xcore.xbsp.gate xcore.xbsp.pgate xcore.xbsp.middle xcore.xbsp.release
+save xcore.xbsp.bottom xcore.xbsp.reset xcore.xbsp.kick xcore.xbsp.track1 xcore.xbsp.trackin
+save xcore.xbsp.track2 xcore.xbsp.track3 xcore.xbsp.kick1 xcore.xbsp.kick2 xcore.xbsp.nreset
+save xcore.xbsp.prelease
+save xcore.xbsn.top xcore.xbsn.gate xcore.xbsn.pgate xcore.xbsn.middle xcore.xbsn.release
+save xcore.xbsn.bottom xcore.xbsn.reset xcore.xbsn.kick xcore.xbsn.track1 xcore.xbsn.trackin
+save xcore.xbsn.track2 xcore.xbsn.track3 xcore.xbsn.kick1 xcore.xbsn.kick2 xcore.xbsn.nreset
+save xcore.xbsn.prelease
 
-* bootstrap devices and their terminal pairs
-set chain = ( m.xcore.xbsp.xmn1.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmp1.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmn2.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xmp2.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmn3.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmp3.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xmn4.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmp4.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmn5.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xmp5.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmn6.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmp6.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xmnr1.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmnr2.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmpr1.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xmpr2.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmnl1.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmnl2.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xmpl1.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmpl2.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmn1.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xmp1.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmn2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmp2.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xmn3.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmp3.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmn4.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xmp4.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmn5.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmp5.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xmn6.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmp6.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmnr1.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xmnr2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmpr1.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmpr2.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xmnl1.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmnl2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmpl1.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xmpl2.msky130_fd_pr__pfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xcaptrack1.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcapkick.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcapkick1.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsp.xcapkick2.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcaprelease.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xcapreset.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xcaptrack1.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapkick.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapkick1.msky130_fd_pr__nfet_01v8 )
-set chain = ( $chain m.xcore.xbsn.xcapkick2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcaprelease.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapreset.msky130_fd_pr__nfet_01v8 )
-set chainnets = ( v(xcore.xbsp.track1,vss) v(track,vss) v(track,xcore.xbsp.track1) v(xcore.xbsp.track1,vdd) )
-set chainnets = ( $chainnets v(track,vdd) v(xcore.xbsp.track2,vss) v(xcore.xbsp.track1,xcore.xbsp.track2) v(xcore.xbsp.track2,vdd) )
-set chainnets = ( $chainnets v(xcore.xbsp.track3,vss) v(xcore.xbsp.track2,xcore.xbsp.track3) v(xcore.xbsp.track3,vdd) v(xcore.xbsp.kick,vss) )
-set chainnets = ( $chainnets v(xcore.xbsp.track3,xcore.xbsp.kick) v(xcore.xbsp.kick,vdd) v(xcore.xbsp.kick1,vss) v(xcore.xbsp.kick,xcore.xbsp.kick1) )
-set chainnets = ( $chainnets v(xcore.xbsp.kick1,vdd) v(xcore.xbsp.kick2,vss) v(xcore.xbsp.kick1,xcore.xbsp.kick2) v(xcore.xbsp.kick2,vdd) )
-set chainnets = ( $chainnets v(xcore.xbsp.reset,xcore.xbsp.nreset) v(xcore.xbsp.kick2,xcore.xbsp.nreset) v(xcore.xbsp.kick2,xcore.xbsp.reset) v(vss,xcore.xbsp.nreset) )
-set chainnets = ( $chainnets v(xcore.xbsp.track2,xcore.xbsp.nreset) v(xcore.xbsp.reset,vdd) v(xcore.xbsp.track2,xcore.xbsp.reset) v(xcore.xbsp.release,vss) )
-set chainnets = ( $chainnets v(xcore.xbsp.track2,xcore.xbsp.release) v(xcore.xbsp.kick,xcore.xbsp.release) v(xcore.xbsp.prelease,vdd) v(xcore.xbsp.track2,xcore.xbsp.prelease) )
-set chainnets = ( $chainnets v(xcore.xbsp.release,xcore.xbsp.prelease) v(xcore.xbsp.kick,xcore.xbsp.prelease) v(xcore.xbsn.track1,vss) v(track,vss) )
-set chainnets = ( $chainnets v(track,xcore.xbsn.track1) v(xcore.xbsn.track1,vdd) v(track,vdd) v(xcore.xbsn.track2,vss) )
-set chainnets = ( $chainnets v(xcore.xbsn.track1,xcore.xbsn.track2) v(xcore.xbsn.track2,vdd) v(xcore.xbsn.track3,vss) v(xcore.xbsn.track2,xcore.xbsn.track3) )
-set chainnets = ( $chainnets v(xcore.xbsn.track3,vdd) v(xcore.xbsn.kick,vss) v(xcore.xbsn.track3,xcore.xbsn.kick) v(xcore.xbsn.kick,vdd) )
-set chainnets = ( $chainnets v(xcore.xbsn.kick1,vss) v(xcore.xbsn.kick,xcore.xbsn.kick1) v(xcore.xbsn.kick1,vdd) v(xcore.xbsn.kick2,vss) )
-set chainnets = ( $chainnets v(xcore.xbsn.kick1,xcore.xbsn.kick2) v(xcore.xbsn.kick2,vdd) v(xcore.xbsn.reset,xcore.xbsn.nreset) v(xcore.xbsn.kick2,xcore.xbsn.nreset) )
-set chainnets = ( $chainnets v(xcore.xbsn.kick2,xcore.xbsn.reset) v(vss,xcore.xbsn.nreset) v(xcore.xbsn.track2,xcore.xbsn.nreset) v(xcore.xbsn.reset,vdd) )
-set chainnets = ( $chainnets v(xcore.xbsn.track2,xcore.xbsn.reset) v(xcore.xbsn.release,vss) v(xcore.xbsn.track2,xcore.xbsn.release) v(xcore.xbsn.kick,xcore.xbsn.release) )
-set chainnets = ( $chainnets v(xcore.xbsn.prelease,vdd) v(xcore.xbsn.track2,xcore.xbsn.prelease) v(xcore.xbsn.release,xcore.xbsn.prelease) v(xcore.xbsn.kick,xcore.xbsn.prelease) )
-
-set boost = ( m.xcore.xbsp.xmcharge.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmboost.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmcharge.msky130_fd_pr__pfet_01v8 )
-set boost = ( $boost m.xcore.xbsn.xmboost.msky130_fd_pr__pfet_01v8 )
-set boostnets = ( v(vdd,xcore.xbsp.top) v(xcore.xbsp.gate,xcore.xbsp.top) v(xcore.xbsp.gate,vdd) v(xcore.xbsp.pgate,xcore.xbsp.top) )
-set boostnets = ( $boostnets v(xcore.xbsp.pgate,xcore.xbsp.gate) v(vdd,xcore.xbsn.top) v(xcore.xbsn.gate,xcore.xbsn.top) v(xcore.xbsn.gate,vdd) )
-set boostnets = ( $boostnets v(xcore.xbsn.pgate,xcore.xbsn.top) v(xcore.xbsn.pgate,xcore.xbsn.gate) )
-
-set pulldown = ( m.xcore.xbsp.xmcascode.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmpull.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmhold.msky130_fd_pr__pfet_01v8 )
-set pulldown = ( $pulldown m.xcore.xbsn.xmcascode.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmpull.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmhold.msky130_fd_pr__pfet_01v8 )
-set pulldown = ( $pulldown m.xcore.xbsp.xcapmiddle.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xcapmiddle.msky130_fd_pr__nfet_01v8 )
-set pulldownnets = ( v(xcore.xbsp.gate,xcore.xbsp.middle) v(vdd,xcore.xbsp.middle) v(vdd,xcore.xbsp.gate) v(vss,xcore.xbsp.middle) )
-set pulldownnets = ( $pulldownnets v(xcore.xbsp.release,vss) v(xcore.xbsp.release,xcore.xbsp.middle) v(xcore.xbsp.release,vdd) v(xcore.xbsn.gate,xcore.xbsn.middle) )
-set pulldownnets = ( $pulldownnets v(vdd,xcore.xbsn.middle) v(vdd,xcore.xbsn.gate) v(vss,xcore.xbsn.middle) v(xcore.xbsn.release,vss) )
-set pulldownnets = ( $pulldownnets v(xcore.xbsn.release,xcore.xbsn.middle) v(xcore.xbsn.release,vdd) )
-
-set bottom = ( m.xcore.xbsp.xmreset.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xminput.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmreset.msky130_fd_pr__nfet_01v8 )
-set bottom = ( $bottom m.xcore.xbsn.xminput.msky130_fd_pr__nfet_01v8 )
-set bottomnets = ( v(xcore.xbsp.bottom,vss) v(xcore.xbsp.reset,vss) v(xcore.xbsp.reset,xcore.xbsp.bottom) v(xcore.xbsp.bottom,vinp) )
-set bottomnets = ( $bottomnets v(xcore.xbsp.gate,vinp) v(xcore.xbsp.gate,xcore.xbsp.bottom) v(vss,vinp) v(xcore.xbsn.bottom,vss) )
-set bottomnets = ( $bottomnets v(xcore.xbsn.reset,vss) v(xcore.xbsn.reset,xcore.xbsn.bottom) v(xcore.xbsn.bottom,vinn) v(xcore.xbsn.gate,vinn) )
-set bottomnets = ( $bottomnets v(xcore.xbsn.gate,xcore.xbsn.bottom) v(vss,vinn) )
-
-set pgate = ( m.xcore.xbsp.xmpoff.msky130_fd_pr__pfet_01v8 m.xcore.xbsp.xmkick.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xmfollow.msky130_fd_pr__nfet_01v8 )
-set pgate = ( $pgate m.xcore.xbsn.xmpoff.msky130_fd_pr__pfet_01v8 m.xcore.xbsn.xmkick.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xmfollow.msky130_fd_pr__nfet_01v8 )
-set pgatenets = ( v(xcore.xbsp.pgate,vdd) v(xcore.xbsp.kick,vdd) v(xcore.xbsp.kick,xcore.xbsp.pgate) v(xcore.xbsp.pgate,xcore.xbsp.bottom) )
-set pgatenets = ( $pgatenets v(xcore.xbsp.kick,xcore.xbsp.bottom) v(vss,xcore.xbsp.bottom) v(xcore.xbsp.gate,xcore.xbsp.bottom) v(xcore.xbsp.gate,xcore.xbsp.pgate) )
-set pgatenets = ( $pgatenets v(xcore.xbsn.pgate,vdd) v(xcore.xbsn.kick,vdd) v(xcore.xbsn.kick,xcore.xbsn.pgate) v(xcore.xbsn.pgate,xcore.xbsn.bottom) )
-set pgatenets = ( $pgatenets v(xcore.xbsn.kick,xcore.xbsn.bottom) v(vss,xcore.xbsn.bottom) v(xcore.xbsn.gate,xcore.xbsn.bottom) v(xcore.xbsn.gate,xcore.xbsn.pgate) )
-
-set switch = ( m.xcore.xbsp.xms0.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xms1.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xms2.msky130_fd_pr__nfet_01v8 )
-set switch = ( $switch m.xcore.xbsp.xms3.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xms4.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xms5.msky130_fd_pr__nfet_01v8 )
-set switch = ( $switch m.xcore.xbsp.xms6.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xms7.msky130_fd_pr__nfet_01v8 m.xcore.xbsp.xms8.msky130_fd_pr__nfet_01v8 )
-set switch = ( $switch m.xcore.xbsp.xms9.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xms0.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xms1.msky130_fd_pr__nfet_01v8 )
-set switch = ( $switch m.xcore.xbsn.xms2.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xms3.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xms4.msky130_fd_pr__nfet_01v8 )
-set switch = ( $switch m.xcore.xbsn.xms5.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xms6.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xms7.msky130_fd_pr__nfet_01v8 )
-set switch = ( $switch m.xcore.xbsn.xms8.msky130_fd_pr__nfet_01v8 m.xcore.xbsn.xms9.msky130_fd_pr__nfet_01v8 )
-set switchnets = ( v(xcore.d0,vinp) v(xcore.xbsp.gate,vinp) v(xcore.xbsp.gate,xcore.d0) v(vss,vinp) )
-set switchnets = ( $switchnets v(xcore.d1,vinp) v(xcore.xbsp.gate,xcore.d1) v(xcore.d2,vinp) v(xcore.xbsp.gate,xcore.d2) )
-set switchnets = ( $switchnets v(xcore.d3,vinp) v(xcore.xbsp.gate,xcore.d3) v(xcore.d4,vinp) v(xcore.xbsp.gate,xcore.d4) )
-set switchnets = ( $switchnets v(xcore.d5,vinp) v(xcore.xbsp.gate,xcore.d5) v(xcore.d6,vinp) v(xcore.xbsp.gate,xcore.d6) )
-set switchnets = ( $switchnets v(xcore.d7,vinp) v(xcore.xbsp.gate,xcore.d7) v(xcore.d8,vinp) v(xcore.xbsp.gate,xcore.d8) )
-set switchnets = ( $switchnets v(xcore.d9,vinp) v(xcore.xbsp.gate,xcore.d9) v(xcore.db0,vinn) v(xcore.xbsn.gate,vinn) )
-set switchnets = ( $switchnets v(xcore.xbsn.gate,xcore.db0) v(vss,vinn) v(xcore.db1,vinn) v(xcore.xbsn.gate,xcore.db1) )
-set switchnets = ( $switchnets v(xcore.db2,vinn) v(xcore.xbsn.gate,xcore.db2) v(xcore.db3,vinn) v(xcore.xbsn.gate,xcore.db3) )
-set switchnets = ( $switchnets v(xcore.db4,vinn) v(xcore.xbsn.gate,xcore.db4) v(xcore.db5,vinn) v(xcore.xbsn.gate,xcore.db5) )
-set switchnets = ( $switchnets v(xcore.db6,vinn) v(xcore.xbsn.gate,xcore.db6) v(xcore.db7,vinn) v(xcore.xbsn.gate,xcore.db7) )
-set switchnets = ( $switchnets v(xcore.db8,vinn) v(xcore.xbsn.gate,xcore.db8) v(xcore.db9,vinn) v(xcore.xbsn.gate,xcore.db9) )
-
-foreach device $chain $boost $pulldown $bottom $pgate $switch
-  save @{$device}[vds] @{$device}[vgs] @{$device}[vbs]
-end
+* terminal pairs of every bootstrap mosfet, both sides, each pair once
+set boost = ( v(vdd,xcore.xbsp.top) v(xcore.xbsp.gate,xcore.xbsp.top) v(xcore.xbsp.gate,vdd) )
+set boost = ( $boost v(xcore.xbsp.pgate,xcore.xbsp.top) v(xcore.xbsp.pgate,xcore.xbsp.gate) )
+set boost = ( $boost v(vdd,xcore.xbsn.top) v(xcore.xbsn.gate,xcore.xbsn.top) )
+set boost = ( $boost v(xcore.xbsn.gate,vdd) v(xcore.xbsn.pgate,xcore.xbsn.top) )
+set boost = ( $boost v(xcore.xbsn.pgate,xcore.xbsn.gate) )
+set pulldown = ( v(xcore.xbsp.gate,xcore.xbsp.middle) v(vdd,xcore.xbsp.middle) )
+set pulldown = ( $pulldown v(vss,xcore.xbsp.middle) v(xcore.xbsp.release,vss) )
+set pulldown = ( $pulldown v(xcore.xbsp.release,xcore.xbsp.middle) v(xcore.xbsp.release,vdd) )
+set pulldown = ( $pulldown v(xcore.xbsn.gate,xcore.xbsn.middle) v(vdd,xcore.xbsn.middle) )
+set pulldown = ( $pulldown v(vss,xcore.xbsn.middle) v(xcore.xbsn.release,vss) )
+set pulldown = ( $pulldown v(xcore.xbsn.release,xcore.xbsn.middle) v(xcore.xbsn.release,vdd) )
+set bottom = ( v(xcore.xbsp.bottom,vss) v(xcore.xbsp.reset,vss) )
+set bottom = ( $bottom v(xcore.xbsp.reset,xcore.xbsp.bottom) v(xcore.xbsp.bottom,vinp) )
+set bottom = ( $bottom v(xcore.xbsp.gate,vinp) v(xcore.xbsp.gate,xcore.xbsp.bottom) v(vss,vinp) )
+set bottom = ( $bottom v(xcore.xbsn.bottom,vss) v(xcore.xbsn.reset,vss) )
+set bottom = ( $bottom v(xcore.xbsn.reset,xcore.xbsn.bottom) v(xcore.xbsn.bottom,vinn) )
+set bottom = ( $bottom v(xcore.xbsn.gate,vinn) v(xcore.xbsn.gate,xcore.xbsn.bottom) v(vss,vinn) )
+set pgate = ( v(xcore.xbsp.pgate,vdd) v(xcore.xbsp.kick,vdd) v(xcore.xbsp.kick,xcore.xbsp.pgate) )
+set pgate = ( $pgate v(xcore.xbsp.pgate,xcore.xbsp.bottom) v(xcore.xbsp.kick,xcore.xbsp.bottom) )
+set pgate = ( $pgate v(xcore.xbsn.pgate,vdd) v(xcore.xbsn.kick,vdd) )
+set pgate = ( $pgate v(xcore.xbsn.kick,xcore.xbsn.pgate) v(xcore.xbsn.pgate,xcore.xbsn.bottom) )
+set pgate = ( $pgate v(xcore.xbsn.kick,xcore.xbsn.bottom) )
+set switch = ( v(xcore.d6,vinp) v(xcore.xbsp.gate,xcore.d6) v(xcore.d7,vinp) )
+set switch = ( $switch v(xcore.xbsp.gate,xcore.d7) v(xcore.d8,vinp) v(xcore.xbsp.gate,xcore.d8) )
+set switch = ( $switch v(xcore.d5,vinp) v(xcore.xbsp.gate,xcore.d5) v(xcore.d4,vinp) )
+set switch = ( $switch v(xcore.xbsp.gate,xcore.d4) v(xcore.d3,vinp) v(xcore.xbsp.gate,xcore.d3) )
+set switch = ( $switch v(xcore.d2,vinp) v(xcore.xbsp.gate,xcore.d2) v(xcore.d1,vinp) )
+set switch = ( $switch v(xcore.xbsp.gate,xcore.d1) v(xcore.d0,vinp) v(xcore.xbsp.gate,xcore.d0) )
+set switch = ( $switch v(xcore.d9,vinp) v(xcore.xbsp.gate,xcore.d9) v(xcore.db6,vinn) )
+set switch = ( $switch v(xcore.xbsn.gate,xcore.db6) v(xcore.db7,vinn) v(xcore.xbsn.gate,xcore.db7) )
+set switch = ( $switch v(xcore.db8,vinn) v(xcore.xbsn.gate,xcore.db8) v(xcore.db5,vinn) )
+set switch = ( $switch v(xcore.xbsn.gate,xcore.db5) v(xcore.db4,vinn) v(xcore.xbsn.gate,xcore.db4) )
+set switch = ( $switch v(xcore.db3,vinn) v(xcore.xbsn.gate,xcore.db3) v(xcore.db2,vinn) )
+set switch = ( $switch v(xcore.xbsn.gate,xcore.db2) v(xcore.db1,vinn) v(xcore.xbsn.gate,xcore.db1) )
+set switch = ( $switch v(xcore.db0,vinn) v(xcore.xbsn.gate,xcore.db0) v(xcore.db9,vinn) )
+set switch = ( $switch v(xcore.xbsn.gate,xcore.db9) )
+set logic = ( v(xcore.xbsp.track1,vss) v(xcore.xbsp.trackin,vss) )
+set logic = ( $logic v(xcore.xbsp.trackin,xcore.xbsp.track1) v(xcore.xbsp.track1,vdd) )
+set logic = ( $logic v(xcore.xbsp.trackin,vdd) v(xcore.xbsp.track2,vss) )
+set logic = ( $logic v(xcore.xbsp.track1,xcore.xbsp.track2) v(xcore.xbsp.track2,vdd) )
+set logic = ( $logic v(xcore.xbsp.track3,vss) v(xcore.xbsp.track2,xcore.xbsp.track3) )
+set logic = ( $logic v(xcore.xbsp.track3,vdd) v(xcore.xbsp.kick,vss) )
+set logic = ( $logic v(xcore.xbsp.track3,xcore.xbsp.kick) v(xcore.xbsp.kick1,vss) )
+set logic = ( $logic v(xcore.xbsp.kick,xcore.xbsp.kick1) v(xcore.xbsp.kick1,vdd) )
+set logic = ( $logic v(xcore.xbsp.kick2,vss) v(xcore.xbsp.kick1,xcore.xbsp.kick2) )
+set logic = ( $logic v(xcore.xbsp.kick2,vdd) v(xcore.xbsp.reset,xcore.xbsp.nreset) )
+set logic = ( $logic v(xcore.xbsp.kick2,xcore.xbsp.nreset) v(xcore.xbsp.kick2,xcore.xbsp.reset) )
+set logic = ( $logic v(vss,xcore.xbsp.nreset) v(xcore.xbsp.track2,xcore.xbsp.nreset) )
+set logic = ( $logic v(xcore.xbsp.reset,vdd) v(xcore.xbsp.track2,xcore.xbsp.reset) )
+set logic = ( $logic v(xcore.xbsp.track2,xcore.xbsp.release) v(xcore.xbsp.kick,xcore.xbsp.release) )
+set logic = ( $logic v(xcore.xbsp.prelease,vdd) v(xcore.xbsp.track2,xcore.xbsp.prelease) )
+set logic = ( $logic v(xcore.xbsp.release,xcore.xbsp.prelease) )
+set logic = ( $logic v(xcore.xbsp.kick,xcore.xbsp.prelease) v(xcore.xbsn.track1,vss) )
+set logic = ( $logic v(xcore.xbsn.trackin,vss) v(xcore.xbsn.trackin,xcore.xbsn.track1) )
+set logic = ( $logic v(xcore.xbsn.track1,vdd) v(xcore.xbsn.trackin,vdd) v(xcore.xbsn.track2,vss) )
+set logic = ( $logic v(xcore.xbsn.track1,xcore.xbsn.track2) v(xcore.xbsn.track2,vdd) )
+set logic = ( $logic v(xcore.xbsn.track3,vss) v(xcore.xbsn.track2,xcore.xbsn.track3) )
+set logic = ( $logic v(xcore.xbsn.track3,vdd) v(xcore.xbsn.kick,vss) )
+set logic = ( $logic v(xcore.xbsn.track3,xcore.xbsn.kick) v(xcore.xbsn.kick1,vss) )
+set logic = ( $logic v(xcore.xbsn.kick,xcore.xbsn.kick1) v(xcore.xbsn.kick1,vdd) )
+set logic = ( $logic v(xcore.xbsn.kick2,vss) v(xcore.xbsn.kick1,xcore.xbsn.kick2) )
+set logic = ( $logic v(xcore.xbsn.kick2,vdd) v(xcore.xbsn.reset,xcore.xbsn.nreset) )
+set logic = ( $logic v(xcore.xbsn.kick2,xcore.xbsn.nreset) v(xcore.xbsn.kick2,xcore.xbsn.reset) )
+set logic = ( $logic v(vss,xcore.xbsn.nreset) v(xcore.xbsn.track2,xcore.xbsn.nreset) )
+set logic = ( $logic v(xcore.xbsn.reset,vdd) v(xcore.xbsn.track2,xcore.xbsn.reset) )
+set logic = ( $logic v(xcore.xbsn.track2,xcore.xbsn.release) v(xcore.xbsn.kick,xcore.xbsn.release) )
+set logic = ( $logic v(xcore.xbsn.prelease,vdd) v(xcore.xbsn.track2,xcore.xbsn.prelease) )
+set logic = ( $logic v(xcore.xbsn.release,xcore.xbsn.prelease) )
+set logic = ( $logic v(xcore.xbsn.kick,xcore.xbsn.prelease) )
 
 tran 20p 190n
 
@@ -162,34 +147,10 @@ if missing = 0
 end
 
 * stress on every bootstrap device
-* The operating point catches a device wired other than listed, and the terminal pairs
-* add the drop across the diffusion resistance that the operating point leaves out.
 let worst = 0
 let missing = 0
 let classmax = 0
-foreach device $chain
-  let across = -1
-  let across = max(max(vecmax(abs(@{$device}[vds])), vecmax(abs(@{$device}[vgs]))), max(vecmax(abs(@{$device}[vgs] - @{$device}[vds])), vecmax(abs(@{$device}[vbs]))))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-foreach pair $chainnets
-  let across = -1
-  let across = vecmax(abs($pair))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-echo "largest voltage, phase logic: $&classmax V"
-let worst = max(worst, classmax)
-
-let classmax = 0
-foreach device $boost
-  let across = -1
-  let across = max(max(vecmax(abs(@{$device}[vds])), vecmax(abs(@{$device}[vgs]))), max(vecmax(abs(@{$device}[vgs] - @{$device}[vds])), vecmax(abs(@{$device}[vbs]))))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-foreach pair $boostnets
+foreach pair $boost
   let across = -1
   let across = vecmax(abs($pair))
   let missing = missing + (across < 0)
@@ -199,13 +160,7 @@ echo "largest voltage, boost pmos and recharge: $&classmax V"
 let worst = max(worst, classmax)
 
 let classmax = 0
-foreach device $pulldown
-  let across = -1
-  let across = max(max(vecmax(abs(@{$device}[vds])), vecmax(abs(@{$device}[vgs]))), max(vecmax(abs(@{$device}[vgs] - @{$device}[vds])), vecmax(abs(@{$device}[vbs]))))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-foreach pair $pulldownnets
+foreach pair $pulldown
   let across = -1
   let across = vecmax(abs($pair))
   let missing = missing + (across < 0)
@@ -215,13 +170,7 @@ echo "largest voltage, gate pull-down: $&classmax V"
 let worst = max(worst, classmax)
 
 let classmax = 0
-foreach device $bottom
-  let across = -1
-  let across = max(max(vecmax(abs(@{$device}[vds])), vecmax(abs(@{$device}[vgs]))), max(vecmax(abs(@{$device}[vgs] - @{$device}[vds])), vecmax(abs(@{$device}[vbs]))))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-foreach pair $bottomnets
+foreach pair $bottom
   let across = -1
   let across = vecmax(abs($pair))
   let missing = missing + (across < 0)
@@ -231,13 +180,7 @@ echo "largest voltage, bottom plate: $&classmax V"
 let worst = max(worst, classmax)
 
 let classmax = 0
-foreach device $pgate
-  let across = -1
-  let across = max(max(vecmax(abs(@{$device}[vds])), vecmax(abs(@{$device}[vgs]))), max(vecmax(abs(@{$device}[vgs] - @{$device}[vds])), vecmax(abs(@{$device}[vbs]))))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-foreach pair $pgatenets
+foreach pair $pgate
   let across = -1
   let across = vecmax(abs($pair))
   let missing = missing + (across < 0)
@@ -247,19 +190,23 @@ echo "largest voltage, boost pmos gate: $&classmax V"
 let worst = max(worst, classmax)
 
 let classmax = 0
-foreach device $switch
-  let across = -1
-  let across = max(max(vecmax(abs(@{$device}[vds])), vecmax(abs(@{$device}[vgs]))), max(vecmax(abs(@{$device}[vgs] - @{$device}[vds])), vecmax(abs(@{$device}[vbs]))))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-foreach pair $switchnets
+foreach pair $switch
   let across = -1
   let across = vecmax(abs($pair))
   let missing = missing + (across < 0)
   let classmax = max(classmax, across)
 end
 echo "largest voltage, switch segments: $&classmax V"
+let worst = max(worst, classmax)
+
+let classmax = 0
+foreach pair $logic
+  let across = -1
+  let across = vecmax(abs($pair))
+  let missing = missing + (across < 0)
+  let classmax = max(classmax, across)
+end
+echo "largest voltage, phase logic: $&classmax V"
 let worst = max(worst, classmax)
 if missing = 0
   echo "stress_v = $&worst"

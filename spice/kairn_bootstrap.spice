@@ -2,9 +2,12 @@
 .subckt kairn_bootstrap vin track out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 vdd vss
 
 * phase delay chain
+* The first stage sees track through about 7 kohm of poly, so that the edge of the driver
+* that feeds track, and its overshoot past the rails, reaches no gate unfiltered.
+xrtrack track trackin vss sky130_fd_pr__res_high_po_0p35 l=8
 * min size, delay only
-xmn1 track1 track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp1 track1 track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn1 track1 trackin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp1 track1 trackin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn2 track2 track1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp2 track2 track1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn3 track3 track2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,6 +52,11 @@ xmreset bottom reset vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.
 * bottom plate to vin, half a 64-unit segment so that the boost never outruns the strips
 xminput bottom gate vin vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* gate to bottom plate, about 8 fF in inversion
+* At turn-off the reset pulls the bottom plate down while the boost pmos turns off, and the
+* boosted gate lagged top by 0.2 V at ss 1.89 V; this couples the plate's fall into the gate.
+xcapgate bottom gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * boost pmos, well on top
 * 3.36 um so that the gate follows top while the reset pulls the plate down
 xmboost gate pgate top top sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -90,12 +98,13 @@ xms9 out9 gate vin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * edge-rate loads
 * The timing nodes below carry a gate-oxide load, because at ff_hot the edges of their drivers'
 * inputs otherwise kick them 60 to 110 mV past a rail through the drivers' gate-drain overlap.
-* 2 fF, track1, kick, kick1, release and middle
+* 2 fF, track1, track3, kick1 and release; 4 fF, kick and middle
 xcaptrack1 vss track1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcapkick vss kick vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcaptrack3 vss track3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcapkick vss kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcapkick1 vss kick1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcaprelease vss release vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcapmiddle vss middle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcapmiddle vss middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 10 fF, slows the reset's rise so that the boosted gate keeps up with the falling bottom plate
 xcapreset vss reset vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * 40 fF, holds the reset until the boosted gate has settled when track rises
@@ -103,10 +112,4 @@ xcapkick2 vss kick2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 
 * input decoupling, 3 x 3 um mim, 20 fF
 * absorbs the boosted gate's feedthrough into vin through the 1 kohm source when track rises
 xcapvin vin vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* wire loads, estimates
-* boosted gate to ten segments, 30 um
-cwgate gate vss 3f
-* top plate to the boost and recharge pmos, 15 um
-cwtop top vss 1.5f
 .ends
