@@ -88,7 +88,11 @@ Fault choice for the bootstrap
    Moving the boost PMOS's well to vdd was the first planted fault considered. It raised the
    largest device voltage at tt to 1.952 V, only 2 mV over the row, because the forward-biased
    well clamps the boosted node. The planted fault instead bypasses the pull-down's cascode,
-   which puts 3.36 V across the pull-down at tt.
+   which puts 3.36 V across the pull-down at tt. Since the track bench measures between the
+   schematic's nets, the bypassed pull-down's drain, now on the boosted gate, is outside its list
+   of pairs, and the 3.36 V is not read directly. The fault is caught through the cascode's
+   floating middle node instead: the pull-down's pairs read 1.9875 V at ff_hot, over the 1.95 V
+   row, and 1.82 V to 1.92 V at the other corners (faults run of commit 73b58b7).
 
 Decision threshold moved by the comparator's kick
    The first convert run at tt read every code near the ends of the range one code toward
@@ -115,3 +119,24 @@ Decision threshold moved by the comparator's kick
    first on a shorter bench and only brought the shift from about 5.5 mV to 1.8 mV at tt; a
    capacitor would not track the input pair over the corners either, and was dropped. The row
    comparator_threshold holds the figure at 0.2 LSB at every corner.
+
+Bootstrap stress at the top of the supply
+   The third attempt at bootstrap_stress treats the two places where it missed. Track now enters
+   the block through a 7 kΩ poly resistor into the first phase-logic stage, which filters the
+   overshoot of the driving buffer before any gate sees it. An 8 fF gate-oxide capacitor from the
+   boosted gate to the bottom plate shares the boost's charge, so the gate's step at turn-on is
+   smaller, and the loads on track3, kick and middle grew to 2 fF, 4 fF and 4 fF to slow the
+   edges that overshot. Single-bench track runs of commit 73b58b7 read 1.8664 V at tt, 1.7900 V
+   at ss_cold, 1.7723 V at ss_hot and 1.9461 V at ff_hot, every corner within the 1.95 V row, with
+   track settling between 0.038 and 0.060 LSB.
+
+Comparator on its extraction
+   The first drawn comparator decided in 2.546 ns at ss_cold against the 2.0 ns row, because the
+   extracted wiring on its inner nodes was 5 to 20 times the estimates in the schematic. The clock
+   inverter, the latch and the SR latch were widened, and the two capacitors that had stood for
+   wiring on the latch's outputs were removed, since the drawn wires now carry about 10 fF each.
+   The tail was widened to 1.5 µm, which is more than the noise design asked for; its effect on
+   the input-referred noise has not been simulated. The cell's own configuration then read
+   1.261 ns at tt, 1.735 ns at ss_cold and 0.951 ns at ff_hot. With this cell extracted in the
+   whole core, 16 mismatch samples at tt gave a comparator offset of 26.1 mV as 3 sigma about the
+   mean, against the 35 mV row.

@@ -4,7 +4,9 @@ Design review
 The plan was read before design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand (headroom, range, start-up, timing, budgets) and reported
 faults they could show. The plan was fixed as below, and no requirement was eased. Findings R13
-to R16 come from a second reading of the fixed plan, also by hand, with no simulation.
+to R16 come from a second reading of the fixed plan, also by hand, with no simulation. Findings
+C1 to C4 come from the clean-clone run of the first cut that converts on the schematic, and from
+single-bench runs of a scratch copy of it.
 
 "Built now" names the test or run of the current tree that covers a finding. "Later" names the
 part of the work that will cover it; those parts stand in the pending list.
@@ -134,3 +136,39 @@ part of the work that will cover it; those parts stand in the pending list.
      - The model's distortion term will carry slope-dependent terms, and the model without
        quantization must reproduce sampling.sfdr_db at each corner.
      - Later: the model. The rule stands in the pending list under the model.
+   * - C1
+     - The 16 sine codes are the same at every corner, yet code_error_lsb read 0.61 at tt and 1.30
+       to 1.34 at the ss corners. The top plates are held at vref through the top-plate switches,
+       so their resistance with the top-plate capacitance sets the charge before the switch gate
+       crosses vdd/2, by 0.12 to 0.78 ns depending on the corner.
+     - major
+     - The convert bench fits one aperture delay with the offset, by least squares over the sine
+       conversions, and takes the code error at that instant. A row bounds the delay so that a
+       slipped clock cycle cannot hide in the fit.
+     - Built now: measurement tests of the fit (a known delay of 0.3 and 0.8 ns, a swapped slope
+       outside the window, a slipped cycle, a short record) and the row aperture_delay, every
+       corner.
+   * - C2
+     - The track bench read operating points by instance name, and an extracted netlist renumbers
+       its devices, so no stress figure would be printed on the drawn bootstrap.
+     - major
+     - The bench measures |Vds|, |Vgs|, |Vgd| and |Vbs| of every bootstrap device between named
+       nets, which keep their names through extraction.
+     - Built now: the test that parses the bootstrap's schematic and checks that every terminal
+       pair of every device, on both sides, is measured; it fails with one pair left out.
+   * - C3
+     - bootstrap_stress missed at ff_hot (1.9506 V, the phase logic's input overshooting with the
+       bench's buffer) and at ss, 1.89 V and 0 C, where the boost PMOS and the recharge device
+       reached 1.976 V.
+     - major
+     - Third attempt: track enters the block through a 7 kΩ poly resistor, an 8 fF gate-oxide
+       capacitor from the boosted gate to the bottom plate shares the boost's charge, and the
+       phase logic's edges are slowed by larger loads.
+     - Built now: track bench, row bootstrap_stress at every corner, and the cascode fault.
+       Crossings record for ss at 1.89 V and 0 C.
+   * - C4
+     - The comparator bench holds 7 mV at its pins but printed no figure of it.
+     - minor
+     - The bench prints comparator.input_mv, the smallest differential at the pins 20 ps before
+       the four clock edges.
+     - Built now: comparator bench, every corner (a printed figure, with no row).
