@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 BUILD := build/rtl
 RTL := rtl/kairn_sar.sv
-DRAWN := kairn_bootstrap kairn_comparator
+DRAWN := kairn_cdac kairn_bootstrap kairn_comparator
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all rtl logic strips layout test check convert signoff crossings clean

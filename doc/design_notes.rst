@@ -140,3 +140,62 @@ Comparator on its extraction
    1.261 ns at tt, 1.735 ns at ss_cold and 0.951 ns at ff_hot. With this cell extracted in the
    whole core, 16 mismatch samples at tt gave a comparator offset of 26.1 mV as 3 sigma about the
    mean, against the 35 mV row.
+
+Bootstrap layout
+   The first LVS run found the boosted gate without the cascode's drain, which had not been
+   routed, and two source strips of the 1 µm devices on the wrong nets, because an integer
+   division in the script halved their length to zero. The cascode is now drawn with its gate
+   contact below, which brings its drain onto the gate track, and the division is in floating
+   point. DRC then found substrate taps 0.185 µm from diffusion (difftap.3), metal3 within 1.2 µm
+   of the MIM bottom plates (capm.2b_a, capm.11), notches where 0.26 µm via pads sat on 0.23 µm
+   stubs (met1.2), and spacing faults between stacked vias and adjacent tracks (met2.2, met3.2,
+   via3.5). The taps were moved to 0.285 µm, both MIM top plates are reached through metal4
+   tongues that drop to via3 well outside the plates, the stubs are 0.26 µm wide, and the pads
+   were laid along x.
+
+Bootstrap stress on its extraction
+   The first extraction read 1.9768 V at ff_hot on the track bench. The reset node was lifted
+   78 mV above vdd as the gate boosted, through 1.86 fF to kick2 on the adjacent column and
+   1.15 fF to the gate on the adjacent track. The reset track was moved one pitch from the gate
+   track and alternate columns were put on metal4, which brought the bottom-plate class from
+   1.970 V to 1.940 V and the phase logic from 1.960 V to 1.933 V.
+   The switch segments then read 1.977 V at ff_hot. When track rises, the top-plate switches
+   pull the top plates from about 1.18 V to vref while the strips still float, so the strips are
+   dragged below ground until the segments turn on; the drawn wiring had slowed the phase logic
+   enough that the gate's precharge started 0.14 ns later than on the schematic, and a strip
+   reached −65 mV while vinp was kicked to 1.911 V. Cutting the extracted wiring in copies of the
+   netlist showed that no layout change within the cell would reach the row. The top-plate switch
+   gate's pull-up in kairn_cdac was made weak (0.42 µm by 0.5 µm), so that the top plates are
+   connected after the segments have turned on, while the falling edge that sets the sampling
+   instant keeps its strong pull-down. On the extracted bootstrap at ff_hot the track bench then
+   read 1.9398 V, with the segments at 1.925 V. A pull-up of 0.42 µm by 0.15 µm read 2.017 V,
+   because the top plates then moved just as the segments began to conduct, and 0.42 µm by 1.2 µm
+   read 1.9406 V.
+
+Driver sizes lost in LVS
+   netgen matched the parameterised driver subcircuit with its default sizes (w = 0.84 µm where
+   the instance gave 8.4 µm, 50 property errors), because it ignores instance parameters. The
+   drivers are now one shared select circuit (kairn_dacsel) and one subcircuit for each size
+   (kairn_dacdrv1, kairn_dacdrv16, kairn_dacdrv32, kairn_dacdrv64), with the sizes written out.
+
+DAC array layout
+   The first Magic DRC of the driver column reported 271 errors: metal3 minimum area on lone via2
+   pads before the risers were drawn, and notches in metal1 and metal2 where 0.28 µm tracks met
+   0.32 µm via pads. Every metal2 track is now 0.32 µm wide and the pull-down gate columns are as
+   wide as their pads. In the slab of the switch gate driver, topgate's metal3 sat 0.26 µm from
+   the vref riser, the switch drain's via stack was under metal3 minimum area, the delay
+   resistor's head via was 0.19 µm from the wide shield (0.28 µm required), and the switch
+   fingers were 0.17 µm apart in diffusion (0.27 µm required). The first LVS run lacked the vref
+   and vdd labels, and after the pull-ups were inset the vref label no longer lay on metal.
+
+Strip weights against the drivers
+   The extracted weights were compared with the strip script's estimates after each change of the
+   array. Bit 4 read 3.171 fF against 3.2 fF because a new spine overlapped a row and the script
+   counted one edge twice; the spine now abuts the row. Bit 0 read 1.25% high with a spine 0.6 µm
+   from the strip ends, since Magic counts more fringe there than the script; the gap is now
+   1.5 µm. The pull-ups' d metal, 3.4 µm from the top plates' row ends, added 2.4 aF to d0
+   (1.2% of bit 0); the four-finger pull-ups are now inset by 2.4 µm and the small weights'
+   risers sit farthest from the arrays. The top rows beside the short weights now stop at a spine
+   of their own, which takes their unused length off the shield and raised the script's α from
+   0.694 to 0.706. On the extracted cell the dac_caps bench read α = 0.717 on each top plate at
+   tt, before the comparator's input is added.

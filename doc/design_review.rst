@@ -34,8 +34,8 @@ part of the work that will cover it; those parts stand in the pending list.
      - major
      - kairn_cdac holds the drivers and top-plate switches; the strip capacitors live in
        kairn_strips, written by the layout script, until the cell is drawn.
-     - Later: the drawn kairn_cdac in its own analog configuration, and the layout fault that
-       moves a strip to the neighbouring weight's net.
+     - Built now: the drawn kairn_cdac in its own analog configuration (drc, lvs, pex), and the
+       layout fault that moves a strip to the neighbouring weight's net (row dac_cap_agreement).
    * - R3
      - Drivers from vref with standard PMOS keep about 40 mV of overdrive at ss_cold, so a
        64-unit cell takes 3 to 9 ns to settle.
@@ -85,8 +85,8 @@ part of the work that will cover it; those parts stand in the pending list.
      - met4 strips over a met3 shield lose 23 to 34% of the coupling to the shield.
      - major
      - Strips on met3 and met4 over a met1 shield, met2 cleared, c_u = 0.2 fF, α at least 0.70.
-     - Built now: the layout script prints C_top and α for each side. Later: dac_caps on the
-       extracted cell.
+     - Built now: the layout script prints C_top and α for each side, and the dac_caps bench
+       compares every weight of the extracted cell with it (row dac_cap_agreement).
    * - R10
      - Liberty-based logic power of 25 to 42 flip-flops is 140 to 240 µW before the clock tree.
      - major
@@ -112,7 +112,9 @@ part of the work that will cover it; those parts stand in the pending list.
      - major
      - The model, track, sampling and comparator benches will load the extracted netlists of
        all three drawn blocks together and fail when one is missing or older than its layout.
-     - Later: the drawn core. The rule stands in the pending list under the drawn core.
+     - Built now: every bench of the core simulates the extraction of all three drawn blocks,
+       which signoff makes from their layouts in each run. Later: the model, which reads the
+       same netlists.
    * - R14
      - DAC settling at the comparator edge was not measured, and cycle 3 has to open the top
        switches, then the segments, then start the drivers within 0.07 ns of slack.

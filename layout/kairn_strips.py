@@ -12,11 +12,22 @@ TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / 
 UNIT_FF = 0.2
 WEIGHTS = [1, 2, 4, 8, 16, 32, 64, 64, 64, 1]
 COMMON_UM = 2.0
-ROW_UM = 24.0
-SEAM_UM = 0.6
+ROW_UM = 12.0
 SHIELD_MARGIN_UM = 1.0
-MIN_PIECE_UM = 0.8
 TRIM_ROOM_UM = 0.6
+BAND_ORDER = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+# a weight's rows are at least as tall as its driver pair beside them
+BAND_ROWS = 4
+STUB_UM = 2.0
+TAB_STEP_UM = 0.8
+COLUMN_UM = 20.0
+# the top-plate route to the switches runs further below the array than the extractor's halo
+DROP_UM = 9.0
+SWITCH_GAP_UM = 2.0
+# top rows between short bottom rows stop at a spine of their own instead of reaching the main
+# spine, which takes their unused length off the shield; the spine keeps this gap to the strip ends
+SHORT_START_UM = 5.0
+SPINE_GAP_UM = 1.5
 
 GDS_LAYERS = {"met1": (68, 20), "met4": (71, 20)}
 LABEL_LAYERS = {"met1": (68, 5), "met4": (71, 5)}
@@ -44,6 +55,8 @@ def read_tech(path):
     tech["m4_side"], tech["m4_side_offset"] = numbers(r"^\s*defaultsidewall\s+allm4\s+metal4\s+([\d.]+)\s+([\d.]+)")
     tech["m4_m1_area"], = numbers(r"^\s*defaultoverlap\s+allm4\s+metal4\s+allm1\s+metal1\s+([\d.]+)")
     tech["m4_m1_fringe"], = numbers(r"^\s*defaultsideoverlap\s+allm4\s+metal4\s+allm1\s+metal1\s+([\d.]+)")
+    tech["m4_sub_area"], = numbers(r"^\s*defaultareacap\s+allm4\s+metal4\s+([\d.]+)")
+    tech["m4_sub_fringe"], = numbers(r"^\s*defaultperimeter\s+allm4\s+metal4\s+([\d.]+)")
     heights = {}
     for layer in ("allm1", "allm4"):
         bottom, thickness = numbers(rf"^\s*height\s+{layer}\s+([\d.]+)\s+([\d.]+)")
@@ -59,82 +72,86 @@ class Strip:
         self.x0, self.x1, self.y0, self.y1 = x0, x1, y0, y1
 
 
-def pack(tech, unit_um, room=None):
-    # bottom-plate pieces, largest cells first, first fit along the rows
-    space = tech["m4_space"]
-    pieces = []
-    for bit in sorted(range(10), key=lambda k: -WEIGHTS[k]):
-        pieces.append((COMMON_UM, bit, "other"))
-        pieces.append((COMMON_UM + WEIGHTS[bit] * unit_um, bit, "own"))
-
-    rows = [[]]
-    free = ROW_UM
-    count = defaultdict(int)
-    for length, bit, side in pieces:
-        left = length
-        while left > 0:
-            if free < MIN_PIECE_UM:
-                rows.append([])
-                free = ROW_UM
-            take = min(left, free)
-            if 0 < left - take < MIN_PIECE_UM:
-                take = left - MIN_PIECE_UM
-            if take < MIN_PIECE_UM:
-                rows.append([])
-                free = ROW_UM
-                continue
-            trimmed = side == "own" and room is not None and room[bit] == count[bit]
-            rows[-1].append([take, bit, side, trimmed])
-            free -= take + space + (TRIM_ROOM_UM if trimmed else 0.0)
-            left -= take
-            if side == "own":
-                count[bit] += 1
-    if len(rows) % 2:
-        rows.append([])
-    if room is None:
-        # leave trim room after each weight's longest piece, then pack again
-        longest = {}
-        for row in rows:
-            for length, bit, side, _ in row:
-                if side == "own":
-                    longest.setdefault(bit, []).append(length)
-        return pack(tech, unit_um, {bit: lengths.index(max(lengths)) for bit, lengths in longest.items()})
-    return rows
+def bands(unit_um):
+    # rows from the bottom, one weight after another: its own pieces, then its c' piece;
+    # every piece ends on the row's right end, where its stub leaves the array
+    rows = []
+    spans = []
+    for bit in BAND_ORDER:
+        length = COMMON_UM + WEIGHTS[bit] * unit_um
+        count = max(math.ceil(length / (ROW_UM - TRIM_ROOM_UM)), BAND_ROWS - 1)
+        first = len(rows)
+        rows.extend([(bit, "own", count)] * count)
+        rows.append((bit, "other", 1))
+        spans.append((bit, first, len(rows) - 1))
+    return rows, spans
 
 
-def place(tech, rows, trims):
+def row_y(index, pitch):
+    group, upper = divmod(index, 2)
+    return (3 * group + 1 + upper) * pitch
+
+
+def place(tech, unit_um, rows, trims):
     width, space = tech["m4_width"], tech["m4_space"]
     pitch = width + space
-
-    # rows from the seam: bottom, top plate, bottom, repeated
     strips = []
-    tops = len(rows) // 2
-    bottoms = []
-    for index in range(tops):
-        for offset, row in ((0, rows[2 * index]), (2, rows[2 * index + 1])):
-            y0 = SEAM_UM / 2 + (3 * index + offset) * pitch
-            x = 0.0
-            for length, bit, side, last in row:
-                # the trimmed end grows into room left for it, so no other piece moves
-                net = f"d{bit}" if side == "own" else f"db{bit}"
-                bottoms.append(Strip(net, x, x + length + (trims[bit] if last else 0.0), y0, y0 + width))
-                x += length + space + (TRIM_ROOM_UM if last else 0.0)
-    end = max(s.x1 for s in bottoms)
-    strips.extend(bottoms)
-    # top-plate rows joined by a spine beside the row starts
-    for index in range(tops):
-        y0 = SEAM_UM / 2 + (3 * index + 1) * pitch
-        strips.append(Strip("topp", -space, end, y0, y0 + width))
-    height = SEAM_UM / 2 + 3 * tops * pitch - space
-    strips.append(Strip("topp", -space - width, -space, SEAM_UM / 2 + pitch, height - pitch))
-    return strips, height, end
+    for index, (bit, side, count) in enumerate(rows):
+        y0 = row_y(index, pitch)
+        if side == "own":
+            length = (COMMON_UM + WEIGHTS[bit] * unit_um + trims[bit]) / count
+            end, net = STUB_UM, f"d{bit}"
+        else:
+            length = COMMON_UM
+            end, net = STUB_UM + TAB_STEP_UM, f"db{bit}"
+        strips.append(Strip(net, ROW_UM - length, ROW_UM + end, y0, y0 + width))
+
+    # top-plate rows beside every pair of bottom rows, joined by a spine at the row starts;
+    # the spine runs on below the array, where the bottom top-plate row shields the route
+    tops = (len(rows) + 1) // 2 + 1
+    bottoms = list(strips)
+    starts = [min([s.x0 for s in bottoms if abs(s.y0 - 3 * group * pitch) < 2.5 * pitch], default=-space)
+              for group in range(tops)]
+    short = [start > SHORT_START_UM for start in starts]
+    left = [-space] * tops
+    group = 0
+    while group < tops:
+        if not short[group]:
+            group += 1
+            continue
+        first = group
+        while group < tops and short[group]:
+            group += 1
+        # a run of short rows joins the full row next to it through its own spine, which abuts that
+        # row rather than overlapping it, so that no edge is counted twice
+        if group < tops:
+            y0, y1 = 3 * first * pitch, 3 * group * pitch
+        else:
+            y0, y1 = 3 * (first - 1) * pitch + width, 3 * (group - 1) * pitch + width
+        crossed = [s.x0 for s in bottoms if s.y1 > y0 and s.y0 < y1]
+        right = min(crossed) - SPINE_GAP_UM
+        strips.append(Strip("topp", right - width, right, y0, y1))
+        for run in range(first, group):
+            left[run] = right - width
+    for group in range(tops):
+        y0 = 3 * group * pitch
+        strips.append(Strip("topp", left[group], ROW_UM, y0, y0 + width))
+    height = 3 * (tops - 1) * pitch + width
+    reach = 3 * max(group for group in range(tops) if not short[group]) * pitch + width
+    strips.append(Strip("topp", -space - width, -space, -SHIELD_MARGIN_UM, reach))
+    strips.append(Strip("topp", -space - width, -space, -DROP_UM, -SHIELD_MARGIN_UM))
+    axis = 2 * ROW_UM + 2 * STUB_UM + 2 * TAB_STEP_UM + COLUMN_UM
+    strips.append(Strip("topp", -space, axis / 2 - SWITCH_GAP_UM / 2, -DROP_UM, -DROP_UM + width))
+    return strips, height
 
 
 def mirror(strips):
+    # the n array is the p array turned about the driver column, with d and db exchanged
     rename = {"topp": "topn"}
     for bit in range(10):
         rename[f"d{bit}"], rename[f"db{bit}"] = f"db{bit}", f"d{bit}"
-    return [Strip(rename[s.net], s.x0, s.x1, -s.y1, -s.y0, "n") for s in strips]
+    axis = 2 * ROW_UM + 2 * STUB_UM + 2 * TAB_STEP_UM + COLUMN_UM
+    return [Strip(rename[s.net], axis - s.x1, axis - s.x0, s.y0, s.y1, "n") for s in strips]
 
 
 def facing(strips, halo):
@@ -197,8 +214,12 @@ def couplings(strips, tech):
     for a, b, axis, overlap, gap in pairs:
         near[(id(a), axis, "high")].append((overlap, gap))
         near[(id(b), axis, "low")].append((overlap, gap))
-    area, fringe, height = tech["m4_m1_area"], tech["m4_m1_fringe"], tech["m4_over_m1"]
     for s in strips:
+        # the route to the switches lies below the shield, over the substrate
+        if s.y1 < -SHIELD_MARGIN_UM:
+            area, fringe, height = tech["m4_sub_area"], tech["m4_sub_fringe"], tech["m4_over_m1"]
+        else:
+            area, fringe, height = tech["m4_m1_area"], tech["m4_m1_fringe"], tech["m4_over_m1"]
         value = area * (s.x1 - s.x0) * (s.y1 - s.y0)
         for axis, length in (("y", s.x1 - s.x0), ("x", s.y1 - s.y0)):
             for side in ("low", "high"):
@@ -212,7 +233,16 @@ def couplings(strips, tech):
     return caps, stray
 
 
-def layout(strips, height, end):
+def shields(height):
+    # met1 under each array, stopping short of the vias at the stub ends
+    near = ROW_UM + SHIELD_MARGIN_UM
+    axis = 2 * ROW_UM + 2 * STUB_UM + 2 * TAB_STEP_UM + COLUMN_UM
+    left = -0.6 - SHIELD_MARGIN_UM
+    y0, y1 = -SHIELD_MARGIN_UM, height + SHIELD_MARGIN_UM
+    return [(left, y0, near, y1), (axis - near, y0, axis - left, y1)]
+
+
+def layout(strips, height):
     cell_layout = db.Layout()
     cell_layout.dbu = 0.001
     top = cell_layout.create_cell("kairn_strips")
@@ -221,11 +251,30 @@ def layout(strips, height, end):
     for s in strips:
         top.shapes(index["met4"]).insert(db.DBox(s.x0, s.y0, s.x1, s.y1))
         top.shapes(labels["met4"]).insert(db.DText(s.net, db.DTrans((s.x0 + s.x1) / 2, (s.y0 + s.y1) / 2)))
-    left = min(s.x0 for s in strips) - SHIELD_MARGIN_UM
-    top.shapes(index["met1"]).insert(db.DBox(left, -height - SHIELD_MARGIN_UM, end + SHIELD_MARGIN_UM,
-                                             height + SHIELD_MARGIN_UM))
-    top.shapes(labels["met1"]).insert(db.DText("vss", db.DTrans(left + 0.5, 0)))
+    for x0, y0, x1, y1 in shields(height):
+        top.shapes(index["met1"]).insert(db.DBox(x0, y0, x1, y1))
+        top.shapes(labels["met1"]).insert(db.DText("vss", db.DTrans(x0 + 0.5, y0 + 0.5)))
     return cell_layout
+
+
+def drawing(strips, height, spans, tech):
+    # plain rectangles for the magic script: strips, shields, stub-end vias and the driver bands
+    pitch = tech["m4_width"] + tech["m4_space"]
+    lines = [f"rect met4 {s.net} {s.x0:.3f} {s.y0:.3f} {s.x1:.3f} {s.y1:.3f}" for s in strips]
+    lines += [f"rect met1 vss {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}" for x0, y0, x1, y1 in shields(height)]
+    for s in strips:
+        if s.net.startswith("top"):
+            continue
+        # the via pad grows towards the empty top-plate track beside the stub
+        group_offset = round(s.y0 / pitch) % 3
+        grow = -1 if group_offset == 1 else 1
+        end = s.x1 if s.side == "p" else s.x0
+        lines.append(f"tab {s.side} {s.net} {end:.3f} {s.y0:.3f} {s.y1:.3f} {grow}")
+    for bit, first, last in spans:
+        lines.append(f"band {bit} {row_y(first, pitch):.3f} {row_y(last, pitch) + tech['m4_width']:.3f}")
+    axis = 2 * ROW_UM + 2 * STUB_UM + 2 * TAB_STEP_UM + COLUMN_UM
+    lines.append(f"column {ROW_UM + STUB_UM + TAB_STEP_UM:.3f} {axis - ROW_UM - STUB_UM - TAB_STEP_UM:.3f}")
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -233,25 +282,26 @@ def main():
 
     per_um = tech["m4_side"] / (tech["m4_space"] + tech["m4_side_offset"]) / 1000.0
     unit_um = UNIT_FF / per_um
-    rows = pack(tech, unit_um)
+    rows, spans = bands(unit_um)
 
-    # trim each weight's own strip at its longest piece until the estimate lands on its target;
-    # gaps in a bottom row let the top plate see the confronting row, which shifts the weights
+    # trim each weight's own pieces until the estimate lands on its target; gaps in a bottom row
+    # let the top plate see the next bottom row, which shifts the weights
     trims = [0.0] * 10
-    for _ in range(20):
-        upper, height, end = place(tech, rows, trims)
+    for _ in range(30):
+        upper, height = place(tech, unit_um, rows, trims)
         strips = upper + mirror(upper)
         caps, stray = couplings(strips, tech)
         for bit in range(10):
             pair = (caps[tuple(sorted((f"d{bit}", "topp")))] - caps[tuple(sorted((f"db{bit}", "topp")))]) / 1000.0
             trims[bit] -= 0.7 * (pair / UNIT_FF - WEIGHTS[bit]) * unit_um
-    upper, height, end = place(tech, rows, trims)
+    upper, height = place(tech, unit_um, rows, trims)
     strips = upper + mirror(upper)
     caps, stray = couplings(strips, tech)
 
     build = ROOT / "build"
     build.mkdir(exist_ok=True)
-    layout(strips, height, end).write(str(build / "kairn_strips.gds"))
+    layout(strips, height).write(str(build / "kairn_strips.gds"))
+    (build / "kairn_strips.txt").write_text(drawing(strips, height, spans, tech))
 
     nets = ["topp", "topn"] + [f"d{k}" for k in range(10)] + [f"db{k}" for k in range(10)] + ["vss"]
     lines = [
@@ -278,7 +328,7 @@ def main():
         print(f"cp_{side}_af = {stray[side]:.2f}")
         errors = [(cap(f"{own}{k}", top) - cap(f"{opposite}{k}", top)) / UNIT_FF - WEIGHTS[k] for k in range(10)]
         print(f"weight_error_{side}_units = {max(errors, key=abs):.4f}")
-    print(f"array_um = {end - min(s.x0 for s in strips):.2f} x {2 * height:.2f}")
+    print(f"array_um = {max(s.x1 for s in strips) - min(s.x0 for s in strips):.2f} x {height + DROP_UM:.2f}")
     print(f"unit_length_um = {unit_um:.4f}")
 
 

@@ -9,7 +9,9 @@
 xtgp1 trackb track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtgn1 trackb track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * two switch gates and wire, falls about 0.1 ns after track
-xtgp2 topgate trackb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* weak pull-up: the top plates are connected to vref only after the bootstrap's segments are on,
+* since closing them onto floating strips drags the strips below ground at ff_hot
+xtgp2 topgate trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtgn2 topgate trackb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * top-plate switches
@@ -48,34 +50,19 @@ xenn en enb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 * length: at l=0.5 their channel charge pushed the small strips 0.1 v below ground at turn-off,
 * which added 15 mv across the bootstrap's segments at ff_hot.
 * 1 to 4 ff per net: 2 kohm each way, the minimum pull-down
-xdrv0 ctl0 en enb d0 db0 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
-xdrv1 ctl1 en enb d1 db1 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
-xdrv2 ctl2 en enb d2 db2 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
-xdrv3 ctl3 en enb d3 db3 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
+xdrv0 ctl0 en enb d0 db0 vref vdd vss kairn_dacdrv1
+xdrv1 ctl1 en enb d1 db1 vref vdd vss kairn_dacdrv1
+xdrv2 ctl2 en enb d2 db2 vref vdd vss kairn_dacdrv1
+xdrv3 ctl3 en enb d3 db3 vref vdd vss kairn_dacdrv1
 * 7.7 ff per net: 1.5 kohm each way
-xdrv4 ctl4 en enb d4 db4 vref vdd vss kairn_dacdrv wup=11.2 wdown=0.57
+xdrv4 ctl4 en enb d4 db4 vref vdd vss kairn_dacdrv16
 * 11.6 ff per net: 1.05 kohm each way
-xdrv5 ctl5 en enb d5 db5 vref vdd vss kairn_dacdrv wup=16 wdown=0.84
+xdrv5 ctl5 en enb d5 db5 vref vdd vss kairn_dacdrv32
 * unary cells, 17.8 ff per net: 0.95 kohm each way
-xdrv6 ctl6 en enb d6 db6 vref vdd vss kairn_dacdrv wup=17.6 wdown=0.9
-xdrv7 ctl7 en enb d7 db7 vref vdd vss kairn_dacdrv wup=17.6 wdown=0.9
-xdrv8 ctl8 en enb d8 db8 vref vdd vss kairn_dacdrv wup=17.6 wdown=0.9
+xdrv6 ctl6 en enb d6 db6 vref vdd vss kairn_dacdrv64
+xdrv7 ctl7 en enb d7 db7 vref vdd vss kairn_dacdrv64
+xdrv8 ctl8 en enb d8 db8 vref vdd vss kairn_dacdrv64
 * termination unit held at zero, sized as the smallest weights
-xdrv9 vss en enb d9 db9 vref vdd vss kairn_dacdrv wup=8.4 wdown=0.42
+xdrv9 vss en enb d9 db9 vref vdd vss kairn_dacdrv1
 
-* estimated wire loads, array routing
-cwctl0 ctl0 vss 1.5f
-cwctl1 ctl1 vss 1.5f
-cwctl2 ctl2 vss 1.5f
-cwctl3 ctl3 vss 1.5f
-cwctl4 ctl4 vss 1.5f
-cwctl5 ctl5 vss 1.5f
-cwctl6 ctl6 vss 1.5f
-cwctl7 ctl7 vss 1.5f
-cwctl8 ctl8 vss 1.5f
-cwen en vss 4f
-cwenb enb vss 4f
-cwtopgate topgate vss 1f
-cwtrack track vss 1f
-cwvref vref vss 5f
 .ends

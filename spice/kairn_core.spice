@@ -1,5 +1,4 @@
 * kairn analog core
-.include kairn_strips.spice
 .subckt kairn_core vinp vinn track cmp_clk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp vref vdd vss
 
 * sampling switches
@@ -9,8 +8,6 @@ xbsn vinn track db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 vdd vss kairn_bootstrap
 * dac
 xdac topp topn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 track vref vdd vss kairn_cdac
-xstrips topp topn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 vss
-+ kairn_strips
 
 * comparator clock delay
 * cmp_clk is held back about 0.4 ns so that the dac settles into the decision cycle's spare time

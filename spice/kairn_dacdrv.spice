@@ -1,5 +1,8 @@
 * kairn dac driver pair
-.subckt kairn_dacdrv ctl en enb d db vref vdd vss wup=0.84 wdown=0.42
+* netgen flattens a subcircuit with its own default parameters and ignores an instance's, so every
+* driver size is a subcircuit of its own around the shared select logic
+
+.subckt kairn_dacsel ctl en enb upd updb downd downdb vdd vss
 
 * select logic
 * minimum gates, each loads only its own output pair; the widest pull-up gate is about 60 ff, and
@@ -21,18 +24,45 @@ xinvn1 downdb upd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xinvp2 updb downd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvn2 updb downd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* outputs
-* lvt pull-ups from vref, wup set per weight to match the pull-down at tt (see kairn_cdac); the
-* nwell stays on vdd because d follows the input up to 1.35 v during track
-xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w={wup} l=0.35 ad={wup*0.29} as={wup*0.29} pd={2*(wup+0.29)} ps={2*(wup+0.29)}
-xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w={wup} l=0.35 ad={wup*0.29} as={wup*0.29} pd={2*(wup+0.29)} ps={2*(wup+0.29)}
-* pull-downs see the full vdd drive, wdown set per weight to the pull-up's resistance
-xdownd d downd vss vss sky130_fd_pr__nfet_01v8 w={wdown} l=0.15 ad={wdown*0.29} as={wdown*0.29} pd={2*(wdown+0.29)} ps={2*(wdown+0.29)}
-xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w={wdown} l=0.15 ad={wdown*0.29} as={wdown*0.29} pd={2*(wdown+0.29)} ps={2*(wdown+0.29)}
+.ends
 
-* estimated wire loads, output gates
-cwupd upd vss 0.3f
-cwupdb updb vss 0.3f
-cwdownd downd vss 0.3f
-cwdowndb downdb vss 0.3f
+* outputs
+* lvt pull-ups from vref, sized per weight to match the pull-down at tt (see kairn_cdac); the nwell
+* stays on vdd because d follows the input up to 1.35 v during track
+* pull-downs see the full vdd drive, sized per weight to the pull-up's resistance
+
+* weights 1 to 8 and the termination unit
+.subckt kairn_dacdrv1 ctl en enb d db vref vdd vss
+xsel ctl en enb upd updb downd downdb vdd vss kairn_dacsel
+xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xdownd d downd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* weight 16
+.subckt kairn_dacdrv16 ctl en enb d db vref vdd vss
+xsel ctl en enb upd updb downd downdb vdd vss kairn_dacsel
+xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98
+xdownd d downd vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+.ends
+
+* weight 32
+.subckt kairn_dacdrv32 ctl en enb d db vref vdd vss
+xsel ctl en enb upd updb downd downdb vdd vss kairn_dacsel
+xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdownd d downd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+
+* unary cells
+.subckt kairn_dacdrv64 ctl en enb d db vref vdd vss
+xsel ctl en enb upd updb downd downdb vdd vss kairn_dacsel
+xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=0.35 ad=5.104 as=5.104 pd=35.78 ps=35.78
+xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=0.35 ad=5.104 as=5.104 pd=35.78 ps=35.78
+xdownd d downd vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 .ends
