@@ -50,77 +50,6 @@ save xcore.xbsn.bottom xcore.xbsn.reset xcore.xbsn.kick xcore.xbsn.track1 xcore.
 save xcore.xbsn.track2 xcore.xbsn.track3 xcore.xbsn.kick1 xcore.xbsn.kick2 xcore.xbsn.nreset
 save xcore.xbsn.prelease
 
-* terminal pairs of every bootstrap mosfet, both sides, each pair once
-set boost = ( v(vdd,xcore.xbsp.top) v(xcore.xbsp.gate,xcore.xbsp.top) v(xcore.xbsp.gate,vdd) )
-set boost = ( $boost v(xcore.xbsp.pgate,xcore.xbsp.top) v(xcore.xbsp.pgate,xcore.xbsp.gate) )
-set boost = ( $boost v(vdd,xcore.xbsn.top) v(xcore.xbsn.gate,xcore.xbsn.top) )
-set boost = ( $boost v(xcore.xbsn.gate,vdd) v(xcore.xbsn.pgate,xcore.xbsn.top) )
-set boost = ( $boost v(xcore.xbsn.pgate,xcore.xbsn.gate) )
-set pulldown = ( v(xcore.xbsp.gate,xcore.xbsp.middle) v(vdd,xcore.xbsp.middle) )
-set pulldown = ( $pulldown v(vss,xcore.xbsp.middle) v(xcore.xbsp.release,vss) )
-set pulldown = ( $pulldown v(xcore.xbsp.release,xcore.xbsp.middle) v(xcore.xbsp.release,vdd) )
-set pulldown = ( $pulldown v(xcore.xbsn.gate,xcore.xbsn.middle) v(vdd,xcore.xbsn.middle) )
-set pulldown = ( $pulldown v(vss,xcore.xbsn.middle) v(xcore.xbsn.release,vss) )
-set pulldown = ( $pulldown v(xcore.xbsn.release,xcore.xbsn.middle) v(xcore.xbsn.release,vdd) )
-set bottom = ( v(xcore.xbsp.bottom,vss) v(xcore.xbsp.reset,vss) )
-set bottom = ( $bottom v(xcore.xbsp.reset,xcore.xbsp.bottom) v(xcore.xbsp.bottom,vinp) )
-set bottom = ( $bottom v(xcore.xbsp.gate,vinp) v(xcore.xbsp.gate,xcore.xbsp.bottom) v(vss,vinp) )
-set bottom = ( $bottom v(xcore.xbsn.bottom,vss) v(xcore.xbsn.reset,vss) )
-set bottom = ( $bottom v(xcore.xbsn.reset,xcore.xbsn.bottom) v(xcore.xbsn.bottom,vinn) )
-set bottom = ( $bottom v(xcore.xbsn.gate,vinn) v(xcore.xbsn.gate,xcore.xbsn.bottom) v(vss,vinn) )
-set pgate = ( v(xcore.xbsp.pgate,vdd) v(xcore.xbsp.kick,vdd) v(xcore.xbsp.kick,xcore.xbsp.pgate) )
-set pgate = ( $pgate v(xcore.xbsp.pgate,xcore.xbsp.bottom) v(xcore.xbsp.kick,xcore.xbsp.bottom) )
-set pgate = ( $pgate v(xcore.xbsn.pgate,vdd) v(xcore.xbsn.kick,vdd) )
-set pgate = ( $pgate v(xcore.xbsn.kick,xcore.xbsn.pgate) v(xcore.xbsn.pgate,xcore.xbsn.bottom) )
-set pgate = ( $pgate v(xcore.xbsn.kick,xcore.xbsn.bottom) )
-set switch = ( v(xcore.d6,vinp) v(xcore.xbsp.gate,xcore.d6) v(xcore.d7,vinp) )
-set switch = ( $switch v(xcore.xbsp.gate,xcore.d7) v(xcore.d8,vinp) v(xcore.xbsp.gate,xcore.d8) )
-set switch = ( $switch v(xcore.d5,vinp) v(xcore.xbsp.gate,xcore.d5) v(xcore.d4,vinp) )
-set switch = ( $switch v(xcore.xbsp.gate,xcore.d4) v(xcore.d3,vinp) v(xcore.xbsp.gate,xcore.d3) )
-set switch = ( $switch v(xcore.d2,vinp) v(xcore.xbsp.gate,xcore.d2) v(xcore.d1,vinp) )
-set switch = ( $switch v(xcore.xbsp.gate,xcore.d1) v(xcore.d0,vinp) v(xcore.xbsp.gate,xcore.d0) )
-set switch = ( $switch v(xcore.d9,vinp) v(xcore.xbsp.gate,xcore.d9) v(xcore.db6,vinn) )
-set switch = ( $switch v(xcore.xbsn.gate,xcore.db6) v(xcore.db7,vinn) v(xcore.xbsn.gate,xcore.db7) )
-set switch = ( $switch v(xcore.db8,vinn) v(xcore.xbsn.gate,xcore.db8) v(xcore.db5,vinn) )
-set switch = ( $switch v(xcore.xbsn.gate,xcore.db5) v(xcore.db4,vinn) v(xcore.xbsn.gate,xcore.db4) )
-set switch = ( $switch v(xcore.db3,vinn) v(xcore.xbsn.gate,xcore.db3) v(xcore.db2,vinn) )
-set switch = ( $switch v(xcore.xbsn.gate,xcore.db2) v(xcore.db1,vinn) v(xcore.xbsn.gate,xcore.db1) )
-set switch = ( $switch v(xcore.db0,vinn) v(xcore.xbsn.gate,xcore.db0) v(xcore.db9,vinn) )
-set switch = ( $switch v(xcore.xbsn.gate,xcore.db9) )
-set logic = ( v(xcore.xbsp.track1,vss) v(xcore.xbsp.trackin,vss) )
-set logic = ( $logic v(xcore.xbsp.trackin,xcore.xbsp.track1) v(xcore.xbsp.track1,vdd) )
-set logic = ( $logic v(xcore.xbsp.trackin,vdd) v(xcore.xbsp.track2,vss) )
-set logic = ( $logic v(xcore.xbsp.track1,xcore.xbsp.track2) v(xcore.xbsp.track2,vdd) )
-set logic = ( $logic v(xcore.xbsp.track3,vss) v(xcore.xbsp.track2,xcore.xbsp.track3) )
-set logic = ( $logic v(xcore.xbsp.track3,vdd) v(xcore.xbsp.kick,vss) )
-set logic = ( $logic v(xcore.xbsp.track3,xcore.xbsp.kick) v(xcore.xbsp.kick1,vss) )
-set logic = ( $logic v(xcore.xbsp.kick,xcore.xbsp.kick1) v(xcore.xbsp.kick1,vdd) )
-set logic = ( $logic v(xcore.xbsp.kick2,vss) v(xcore.xbsp.kick1,xcore.xbsp.kick2) )
-set logic = ( $logic v(xcore.xbsp.kick2,vdd) v(xcore.xbsp.reset,xcore.xbsp.nreset) )
-set logic = ( $logic v(xcore.xbsp.kick2,xcore.xbsp.nreset) v(xcore.xbsp.kick2,xcore.xbsp.reset) )
-set logic = ( $logic v(vss,xcore.xbsp.nreset) v(xcore.xbsp.track2,xcore.xbsp.nreset) )
-set logic = ( $logic v(xcore.xbsp.reset,vdd) v(xcore.xbsp.track2,xcore.xbsp.reset) )
-set logic = ( $logic v(xcore.xbsp.track2,xcore.xbsp.release) v(xcore.xbsp.kick,xcore.xbsp.release) )
-set logic = ( $logic v(xcore.xbsp.prelease,vdd) v(xcore.xbsp.track2,xcore.xbsp.prelease) )
-set logic = ( $logic v(xcore.xbsp.release,xcore.xbsp.prelease) )
-set logic = ( $logic v(xcore.xbsp.kick,xcore.xbsp.prelease) v(xcore.xbsn.track1,vss) )
-set logic = ( $logic v(xcore.xbsn.trackin,vss) v(xcore.xbsn.trackin,xcore.xbsn.track1) )
-set logic = ( $logic v(xcore.xbsn.track1,vdd) v(xcore.xbsn.trackin,vdd) v(xcore.xbsn.track2,vss) )
-set logic = ( $logic v(xcore.xbsn.track1,xcore.xbsn.track2) v(xcore.xbsn.track2,vdd) )
-set logic = ( $logic v(xcore.xbsn.track3,vss) v(xcore.xbsn.track2,xcore.xbsn.track3) )
-set logic = ( $logic v(xcore.xbsn.track3,vdd) v(xcore.xbsn.kick,vss) )
-set logic = ( $logic v(xcore.xbsn.track3,xcore.xbsn.kick) v(xcore.xbsn.kick1,vss) )
-set logic = ( $logic v(xcore.xbsn.kick,xcore.xbsn.kick1) v(xcore.xbsn.kick1,vdd) )
-set logic = ( $logic v(xcore.xbsn.kick2,vss) v(xcore.xbsn.kick1,xcore.xbsn.kick2) )
-set logic = ( $logic v(xcore.xbsn.kick2,vdd) v(xcore.xbsn.reset,xcore.xbsn.nreset) )
-set logic = ( $logic v(xcore.xbsn.kick2,xcore.xbsn.nreset) v(xcore.xbsn.kick2,xcore.xbsn.reset) )
-set logic = ( $logic v(vss,xcore.xbsn.nreset) v(xcore.xbsn.track2,xcore.xbsn.nreset) )
-set logic = ( $logic v(xcore.xbsn.reset,vdd) v(xcore.xbsn.track2,xcore.xbsn.reset) )
-set logic = ( $logic v(xcore.xbsn.track2,xcore.xbsn.release) v(xcore.xbsn.kick,xcore.xbsn.release) )
-set logic = ( $logic v(xcore.xbsn.prelease,vdd) v(xcore.xbsn.track2,xcore.xbsn.prelease) )
-set logic = ( $logic v(xcore.xbsn.release,xcore.xbsn.prelease) )
-set logic = ( $logic v(xcore.xbsn.kick,xcore.xbsn.prelease) )
-
 tran 20p 190n
 
 * settling at the first two sampling instants
@@ -146,70 +75,21 @@ if missing = 0
   echo "settle_error_lsb = $&settle_lsb"
 end
 
-* stress on every bootstrap device
-let worst = 0
-let missing = 0
-let classmax = 0
-foreach pair $boost
-  let across = -1
-  let across = vecmax(abs($pair))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-echo "largest voltage, boost pmos and recharge: $&classmax V"
-let worst = max(worst, classmax)
-
-let classmax = 0
-foreach pair $pulldown
-  let across = -1
-  let across = vecmax(abs($pair))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-echo "largest voltage, gate pull-down: $&classmax V"
-let worst = max(worst, classmax)
-
-let classmax = 0
-foreach pair $bottom
-  let across = -1
-  let across = vecmax(abs($pair))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-echo "largest voltage, bottom plate: $&classmax V"
-let worst = max(worst, classmax)
-
-let classmax = 0
-foreach pair $pgate
-  let across = -1
-  let across = vecmax(abs($pair))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-echo "largest voltage, boost pmos gate: $&classmax V"
-let worst = max(worst, classmax)
-
-let classmax = 0
-foreach pair $switch
-  let across = -1
-  let across = vecmax(abs($pair))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-echo "largest voltage, switch segments: $&classmax V"
-let worst = max(worst, classmax)
-
-let classmax = 0
-foreach pair $logic
-  let across = -1
-  let across = vecmax(abs($pair))
-  let missing = missing + (across < 0)
-  let classmax = max(classmax, across)
-end
-echo "largest voltage, phase logic: $&classmax V"
-let worst = max(worst, classmax)
-if missing = 0
-  echo "stress_v = $&worst"
-end
+* every bootstrap net, for the stress figure of the post step, which takes each device's
+* terminals from the simulated netlist
+set wr_singlescale
+set wr_vecnames
+set nets = ( v(vdd) v(vss) v(track) v(vinp) v(vinn) v(xcore.d0) v(xcore.d1) v(xcore.d2) v(xcore.d3) )
+set nets = ( $nets v(xcore.d4) v(xcore.d5) v(xcore.d6) v(xcore.d7) v(xcore.d8) v(xcore.d9) v(xcore.db0) )
+set nets = ( $nets v(xcore.db1) v(xcore.db2) v(xcore.db3) v(xcore.db4) v(xcore.db5) v(xcore.db6) v(xcore.db7) )
+set nets = ( $nets v(xcore.db8) v(xcore.db9) v(xcore.xbsp.top) v(xcore.xbsp.gate) v(xcore.xbsp.pgate) )
+set nets = ( $nets v(xcore.xbsp.middle) v(xcore.xbsp.release) v(xcore.xbsp.bottom) v(xcore.xbsp.reset) )
+set nets = ( $nets v(xcore.xbsp.kick) v(xcore.xbsp.track1) v(xcore.xbsp.trackin) v(xcore.xbsp.track2) )
+set nets = ( $nets v(xcore.xbsp.track3) v(xcore.xbsp.kick1) v(xcore.xbsp.kick2) v(xcore.xbsp.nreset) )
+set nets = ( $nets v(xcore.xbsp.prelease) v(xcore.xbsn.top) v(xcore.xbsn.gate) v(xcore.xbsn.pgate) v(xcore.xbsn.middle) )
+set nets = ( $nets v(xcore.xbsn.release) v(xcore.xbsn.bottom) v(xcore.xbsn.reset) v(xcore.xbsn.kick) )
+set nets = ( $nets v(xcore.xbsn.track1) v(xcore.xbsn.trackin) v(xcore.xbsn.track2) v(xcore.xbsn.track3) )
+set nets = ( $nets v(xcore.xbsn.kick1) v(xcore.xbsn.kick2) v(xcore.xbsn.nreset) v(xcore.xbsn.prelease) )
+wrdata bootstrap_nets.txt $nets
 .endc
 .end

@@ -90,9 +90,23 @@ Fault choice for the bootstrap
    well clamps the boosted node. The planted fault instead bypasses the pull-down's cascode,
    which puts 3.36 V across the pull-down at tt. Since the track bench measures between the
    schematic's nets, the bypassed pull-down's drain, now on the boosted gate, is outside its list
-   of pairs, and the 3.36 V is not read directly. The fault is caught through the cascode's
+   of pairs, and the 3.36 V is not read directly. The fault was caught through the cascode's
    floating middle node instead: the pull-down's pairs read 1.9875 V at ff_hot, over the 1.95 V
    row, and 1.82 V to 1.92 V at the other corners (faults run of commit 73b58b7).
+
+Bootstrap fault on the drawn cell
+   Once kairn_bootstrap was simulated from its extraction, the fault that patched only the
+   schematic changed nothing that was simulated. The patch now makes the same slip in the
+   drawing, where the pull-down's drain track meets the gate column instead of the middle
+   column, and the patched copy's extraction matches its schematic. With the slip drawn the
+   track bench still read 1.9434 V at ff_hot and 1.8668 V at tt, under the row: its fixed list of
+   net pairs belonged to the intended circuit, the slipped device's drain to source (boosted gate
+   to vss, 3.28 V at ff_hot) was not on it, and the drawn middle node overshot vdd by only 47 mV
+   where the schematic's had overshot by 0.1 V. The stress figure is now computed after the
+   simulation from the terminals of every MOSFET of the simulated kairn_bootstrap, so a device
+   is judged on the nets it really has, and the body is judged against whichever of source and
+   drain is nearer to it at each instant. The fault then read 3.19 V at tt and 3.07 V at ss_hot
+   (single-bench runs of a patched scratch copy), and the clean core 1.8662 V at tt.
 
 Decision threshold moved by the comparator's kick
    The first convert run at tt read every code near the ends of the range one code toward
@@ -199,3 +213,13 @@ Strip weights against the drivers
    of their own, which takes their unused length off the shield and raised the script's α from
    0.694 to 0.706. On the extracted cell the dac_caps bench read α = 0.717 on each top plate at
    tt, before the comparator's input is added.
+
+Top-plate attenuation in the core
+   The architecture's budgets take α, the switched weight over the whole top-plate capacitance,
+   at no less than 0.70. The extracted kairn_cdac alone reads 0.717 on each top plate (dac_caps
+   bench at tt), but the dac bench of the whole extracted core read α = 0.603 at tt, and the
+   convert bench 0.619 on the schematic. The comparator's input pair and its wiring add about
+   13 fF to each top plate beyond the array's own 71.5 fF. The LSB at the comparator is then
+   4.2 mV instead of the 4.9 mV the budget assumed. This is not mended yet: the comparator's
+   rows are judged at 7 mV and at its measured offset, and the error budget of the datasheet will
+   use the α measured on the extracted core.

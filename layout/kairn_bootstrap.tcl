@@ -1,22 +1,11 @@
-cellname create kairn_bootstrap
-load kairn_bootstrap
-snap internal
-set top kairn_bootstrap
-
-proc u {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] kairn_draw.tcl]
+begin kairn_bootstrap
 
 # devices
 # x is the diffusion's centre; y is its lower edge for a gate contact above (up) and its
 # upper edge for one below (down), where the source and drain strips leave on the other side
 proc fet {name kind w l x y side} {
-    global top terminal
+    global terminal
     if {$kind eq "n"} {
         set device sky130_fd_pr__nfet_01v8
         set layers ndiff,ndiffc,nfet
@@ -24,36 +13,10 @@ proc fet {name kind w l x y side} {
         set device sky130_fd_pr__pfet_01v8
         set layers pdiff,pdiffc,pfet
     }
-    set p [sky130::${device}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p guard 0
-    if {$side eq "up"} { dict set p botc 0 } else { dict set p topc 0 }
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$p
-
-    select cell $name
-    lassign [box values] ix iy
-    load [instance list celldef $name]
-    select top cell
-    lassign [box values] dx dy
-    select area $layers
-    lassign [select bbox] fx1 fy1 fx2 fy2
-    select clear
-    load $top
-
-    set centre [expr {($fx1 + $fx2) / 2 - $dx + $ix}]
-    if {$side eq "up"} {
-        set edge [expr {$fy1 - $dy + $iy}]
-    } else {
-        set edge [expr {$fy2 - $dy + $iy}]
-    }
-    select cell $name
-    set mx [expr {[u $x] - $centre}]
-    set my [expr {[u $y] - $edge}]
-    if {$mx >= 0} { move e $mx } else { move w [expr {-$mx}] }
-    if {$my >= 0} { move n $my } else { move s [expr {-$my}] }
-    select clear
+    lassign [generate $name $device $w $l $side $layers] fx1 fy1 fx2 fy2
+    set centre [expr {($fx1 + $fx2) / 2}]
+    if {$side eq "up"} { set edge $fy1 } else { set edge $fy2 }
+    shift $name [expr {[u $x] - $centre}] [expr {[u $y] - $edge}]
 
     set pitch [expr {$l / 2.0 + 0.145}]
     if {$side eq "up"} {
@@ -86,11 +49,6 @@ proc tap {name kind x y side} {
 # wires
 # a terminal reaches its track with a metal1 stub; tracks are metal2 and run along x,
 # columns are metal3 or metal4 and run along y
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc via2 {x y} {
     rect m2 [expr {$x - 0.225}] [expr {$y - 0.14}] [expr {$x + 0.225}] [expr {$y + 0.14}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -203,9 +161,7 @@ dict set p guard 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrtrack {*}$p
 select cell xrtrack
 lassign [box values] x1 y1 x2 y2
-move e [expr {[u 0.75] - ($x1 + $x2) / 2}]
-move n [expr {[u 8.0] - ($y1 + $y2) / 2}]
-select clear
+shift xrtrack [expr {[u 0.75] - ($x1 + $x2) / 2}] [expr {[u 8.0] - ($y1 + $y2) / 2}]
 
 # capacitors, placed by their lower left corner
 proc mim {name w l x y} {
@@ -216,9 +172,7 @@ proc mim {name w l x y} {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
     select cell $name
     lassign [box values] x1 y1
-    move e [expr {[u $x] - $x1}]
-    move n [expr {[u $y] - $y1}]
-    select clear
+    shift $name [expr {[u $x] - $x1}] [expr {[u $y] - $y1}]
 }
 mim xcboost 8 8 13.0 14.3
 mim xcapvin 3 3 2.0 15.0
