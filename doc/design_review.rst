@@ -154,10 +154,13 @@ part of the work that will cover it; those parts stand in the pending list.
      - The track bench read operating points by instance name, and an extracted netlist renumbers
        its devices, so no stress figure would be printed on the drawn bootstrap.
      - major
-     - The bench measures |Vds|, |Vgs|, |Vgd| and |Vbs| of every bootstrap device between named
-       nets, which keep their names through extraction.
-     - Built now: the test that parses the bootstrap's schematic and checks that every terminal
-       pair of every device, on both sides, is measured; it fails with one pair left out.
+     - The bench writes every net of both bootstraps, which keep their names through extraction,
+       and its post step takes |Vds|, |Vgs|, |Vgd| and |Vbs| of every MOSFET from the simulated
+       netlist's own terminals.
+     - Built now: measurement tests of the post step (a known netlist and known waveforms, the
+       body against the nearer terminal, a missing net and a garbled file fail), and a test that
+       the deck writes every net of the bootstrap schematic, which fails with one left out. The
+       cascode fault, drawn in the layout, reads 3.19 V at tt.
    * - C3
      - bootstrap_stress missed at ff_hot (1.9506 V, the phase logic's input overshooting with the
        bench's buffer) and at ss, 1.89 V and 0 C, where the boost PMOS and the recharge device
