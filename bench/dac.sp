@@ -62,7 +62,7 @@ xcore vinp vinn track cmpclk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp vr
 .control
 set num_threads=1
 save v(xcore.topp) v(xcore.topn)
-tran 10p 326n
+tran 50p 326n
 let top = v(xcore.topp) - v(xcore.topn)
 meas tran fast128a find top at=$&at128a
 meas tran fast192 find top at=$&at192

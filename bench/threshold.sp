@@ -110,7 +110,7 @@ while n le 8
   alter voffa dc = ta0
   alter voffb dc = tb0
   save v(xcore.topp) v(xcore.topn) v(cmp)
-  tran 10p $&tstop
+  tran 50p $&tstop
   let top = v(xcore.topp) - v(xcore.topn)
   meas tran r6a find top at=$&edge6a
   meas tran r7a find top at=$&edge7a

@@ -223,3 +223,12 @@ Top-plate attenuation in the core
    4.2 mV instead of the 4.9 mV the budget assumed. This is not mended yet: the comparator's
    rows are judged at 7 mV and at its measured offset, and the error budget of the datasheet will
    use the α measured on the extracted core.
+
+Bench run time on the extracted core
+   With the three blocks extracted, one threshold run at tt took about 18 minutes and one dac run
+   7 minutes, because both capped the time step at 10 ps over 100 ns to 330 ns of simulation. At
+   a 50 ps cap, left to the simulator's error control near the edges, the dac bench read the same
+   held values within 10 µV and a settling error of 0.00125 LSB against 0.00106 LSB, in 112 s
+   against 443 s. The threshold bench read shifts of −2.021 mV and −2.553 mV against −2.023 mV and
+   −2.334 mV, a difference within one step of its bisection (0.375 mV), in 433 s against about
+   1250 s (single-bench runs at tt of commit a5bb9c9 in two scratch copies).

@@ -86,11 +86,12 @@ everything that failed stands in `signoff/pending` with its reason.
 
 | Folder | Contents |
 |---|---|
-| spice/ | hand-written subcircuits, one block a file, and kairn_strips.spice written by the layout script |
+| spice/ | hand-written subcircuits, one block a file, and kairn_strips.spice, the strip estimates written by layout/kairn_strips.py |
 | rtl/ | kairn_sar and its testbenches |
 | bench/ | ngspice testbenches and the co-simulation wrapper |
-| kairn/ | measurement code, the convert bench runner and the sampling post-processor |
-| layout/ | the strip geometry script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | tests of the measurement code, with their cases |
+| kairn/ | measurement code, the convert bench runner, the dac_caps reduction and the sampling and track post-processors |
+| layout/ | the Magic scripts that draw kairn_cdac, kairn_bootstrap and kairn_comparator, the strip geometry script, and the script that draws the layout picture |
+| signoff/ | the sign-off configurations (the converter and each drawn block), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings that `make crossings` runs outside CI |
+| doc/ | design review, design notes, the crossings record and the layout picture |
+| tests/ | tests of the measurement code with their cases, and the planted faults that signoff applies to a copy |
