@@ -30,7 +30,7 @@ strips:
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/kairn_cdac.gds: strips
-build/gds/kairn_bootstrap.gds build/gds/kairn_comparator.gds: layout/kairn_draw.tcl
+build/gds/kairn_cdac.gds build/gds/kairn_bootstrap.gds build/gds/kairn_comparator.gds: layout/kairn_draw.tcl
 
 build/gds/%.gds: layout/%.tcl spice/%.spice
 	rm -rf build/gds/$* && mkdir -p build/gds/$*

@@ -1,7 +1,9 @@
+source [file join [file dirname [info script]] kairn_draw.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 cellname create kairn_cdac
 load kairn_cdac
+set top kairn_cdac
 box 0 0 0 0
 
 proc rect {layer x0 y0 x1 y1} {
@@ -167,30 +169,12 @@ proc v12 {x y} {
 # all in the frame's own coordinates
 proc device {name type w l x y side {nf 1}} {
     global frame
-    lassign $frame x0 base flip
+    set flip [lindex $frame 2]
     set up [expr {($side eq "up") != $flip}]
-    set p [sky130::${type}_defaults]
-    foreach {key value} [list w $w l $l nf $nf guard 0 topc $up botc [expr {!$up}]] {
-        dict set p $key $value
-    }
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$p
-    select cell $name
-    lassign [box values] ix0 iy0
-    load [instance list celldef $name]
-    select top cell
-    lassign [box values] dx0 dy0
-    select area [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
-    lassign [select bbox] ax0 ay0 ax1 ay1
-    select clear
-    load kairn_cdac
+    set layers [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
+    lassign [generate $name $type $w $l [expr {$up ? "up" : "down"}] $layers nf $nf] ax0 ay0 ax1 ay1
     set bottom [expr {$flip ? [fy [expr {$y + $w}]] : [fy $y]}]
-    set dx [expr {int(round([fx $x] * 200)) - ($ix0 + ($ax0 + $ax1) / 2 - $dx0)}]
-    set dy [expr {int(round($bottom * 200)) - ($iy0 + $ay0 - $dy0)}]
-    select cell $name
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
-    select clear
+    shift $name [expr {int(round([fx $x] * 200)) - ($ax0 + $ax1) / 2}] [expr {int(round($bottom * 200)) - $ay0}]
 }
 
 # strip and gate positions of a device drawn by device

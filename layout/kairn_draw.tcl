@@ -21,15 +21,16 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# kit mos at the origin, no guard ring, gate contact up or down
+# kit mos at the origin, no guard ring, gate contact up or down, other generator values after
 # returns the bounding box of the given layers, in the top cell's internal units
-proc generate {name device w l side layers} {
+proc generate {name device w l side layers args} {
     global top
     set p [sky130::${device}_defaults]
     dict set p w $w
     dict set p l $l
     dict set p guard 0
     if {$side eq "up"} { dict set p botc 0 } else { dict set p topc 0 }
+    foreach {key value} $args { dict set p $key $value }
     box 0 0 0 0
     magic::gencell sky130::$device $name {*}$p
 
