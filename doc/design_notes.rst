@@ -232,3 +232,16 @@ Bench run time on the extracted core
    against 443 s. The threshold bench read shifts of −2.021 mV and −2.553 mV against −2.023 mV and
    −2.334 mV, a difference within one step of its bisection (0.375 mV), in 433 s against about
    1250 s (single-bench runs at tt of commit a5bb9c9 in two scratch copies).
+
+Systematic offset of the drawn comparator
+   With the drawn comparator in the extracted core, the threshold bench read 0.559 LSB at tt
+   against 0.026 LSB on the schematic, with both ends shifted alike (−2.19 mV and −2.71 mV), so
+   the cause was an offset and not the drivers' kick. The input gate tracks were stacked, inn
+   beside the tail strips and inp beside the vdd rail, which gave C(inn, tail) 0.500 fF against
+   0.383 fF and C(inp, vdd) 1.34 fF against 1.00 fF, and the tail swings by about vdd at the clock
+   edge. The input tracks now swap places at the pair's axis, inn bridging on metal3, and the
+   drain tracks xa and xb swap the same way, xb bridging on metal1. Every mirror pair of inp,
+   inn, xa, xb, outa and outb then extracts within a few percent, and the bench read 0.126 LSB
+   (shifts of 0.536 mV and 0.226 mV, single-bench run at tt). The added wire on xa and xb raised
+   the resolve time at tt from 1.261 ns to 1.291 ns. About 0.38 mV of offset remains whose source
+   was not found, and the SR latch's nets, which act only after the decision, are not balanced.

@@ -1,56 +1,21 @@
-cellname create kairn_comparator
-load kairn_comparator
-snap internal
-set top kairn_comparator
-
-proc u {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] kairn_draw.tcl]
+begin kairn_comparator
 
 # devices
 # a device is placed with its diffusion centred on x and its diffusion's lower edge at y; the gate
 # contact sits on the side given (up or down), and the source and drain strips leave on the other
 proc device {name type w l x y side} {
-    global top geometry
-    set p [sky130::${type}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p guard 0
-    if {$side eq "up"} {
-        dict set p botc 0
-    } else {
-        dict set p topc 0
-    }
-    box 0 0 0 0
-    magic::gencell sky130::$type $name {*}$p
-    select cell $name
-    lassign [box values] px1 py1
-    load [instance list celldef $name]
-    select top cell
-    lassign [box values] ox1 oy1
-    select area m1
-    lassign [select bbox] mx1 my1 mx2 my2
-    select clear
-    load $top
+    global geometry
+    lassign [generate $name $type $w $l $side m1] mx1 my1 mx2 my2
 
     # the generator's metal1 gives the strips' outer edges and the gate contact's far edge
-    set xmid [expr {($mx1 + $mx2) / 2 - $ox1 + $px1}]
+    set xmid [expr {($mx1 + $mx2) / 2}]
     if {$side eq "up"} {
-        set ybottom [expr {$my1 - $oy1 + $py1}]
+        set ybottom $my1
     } else {
-        set ybottom [expr {$my2 - $oy1 + $py1 - [u $w]}]
+        set ybottom [expr {$my2 - [u $w]}]
     }
-    set dx [expr {[u $x] - $xmid}]
-    set dy [expr {[u $y] - $ybottom}]
-    select cell $name
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
-    select clear
+    shift $name [expr {[u $x] - $xmid}] [expr {[u $y] - $ybottom}]
 
     set half [expr {($mx2 - $mx1) / 400.0}]
     if {$side eq "up"} {
@@ -72,11 +37,6 @@ proc onto {key x} {
     global tracks
     dict lappend tracks $key $x
     return [lindex [dict get $tracks $key] 0]
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
@@ -141,6 +101,7 @@ set tracks {}
 # channel heights, with the nets that share each height
 # xa and xb, outa and outb, whose tracks cannot be mirrored, run side by side between two tracks of
 # one quiet or common net, so that each sees the same neighbours
+# in the pair's channel the inputs and the drains swap heights at the axis instead
 # the nmos row grew by 1 um for the latch and the pmos row by 1 um, less the 0.5 um freed by the
 # integration capacitors' gate track
 foreach {y keys} {
@@ -148,7 +109,7 @@ foreach {y keys} {
     5.3 {g.qb}  5.75 {g.q}  6.2 {g.clkbshield}  6.65 {g.outb}  7.1 {g.outa}  7.55 {g.clkb}
     11.0 {r.q r.qb}  11.45 {r.qs r.qr}  11.9 {r.clkb r.tail r.cmp}  12.35 {r.outa r.outb}
     12.8 {r.xa r.xb}  13.25 {r.vdd}
-    13.75 {a.xb}  14.2 {a.xa}  14.65 {a.vdd}  15.1 {a.tail}  19.35 {a.inn}  19.8 {a.inp}
+    13.75 {a.xbl a.xar}  14.2 {a.xal a.xbr}  14.65 {a.vdd}  15.1 {a.tail}  19.35 {a.innl a.inpr}  19.8 {a.inpl a.innr}
 } {
     foreach key $keys {
         track $key $y
@@ -170,12 +131,13 @@ foreach name [lrange $names 1 8] {
     set x [lindex [dict get $geometry $name] 0]
     set drain [expr {$x < 0 ? "left" : "right"}]
     set source [expr {$x < 0 ? "right" : "left"}]
+    set half [expr {$x < 0 ? "l" : "r"}]
     if {[string match xinp* $name]} {
-        strip $name $drain a.xa
-        gate $name a.inp
+        strip $name $drain a.xa$half
+        gate $name a.inp$half
     } else {
-        strip $name $drain a.xb
-        gate $name a.inn
+        strip $name $drain a.xb$half
+        gate $name a.inn$half
     }
     strip $name $source a.tail
 }
@@ -259,14 +221,39 @@ foreach name {xtaill xtailr xresxa xresa xrestail xresb xresxb} {
 # the pairs of risers sit mirrored about the pair's axis so that xa and xb, outa and outb carry
 # the same wiring
 riser 0.0 a.tail r.tail c.tail
-riser -0.9 a.xa r.xa c.xa
-riser 0.9 a.xb r.xb c.xb
+riser -0.9 a.xal r.xa c.xa
+riser 0.9 a.xbr r.xb c.xb
 riser -1.9 r.outa g.outa c.outa
 riser 1.9 r.outb g.outb c.outb
 riser -6.2 r.clkb g.clkb g.clkbshield c.clkb
 riser -5.2 r.q g.q c.q
 riser 5.2 r.qb g.qb c.qb
 riser 6.2 r.cmp c.cmp
+
+# pair drains cross over at the axis
+# xa and xb swap heights between the two halves, so that both see the tail and vdd tracks alike,
+# and xb bridges the crossing in metal1
+onto a.xal 0.0
+onto a.xar 0.0
+rect m2 -0.15 13.75 0.15 14.2
+onto a.xbl -0.55
+onto a.xbr 0.55
+via1 -0.55 13.75
+via1 0.55 14.2
+rect m1 -0.665 13.75 -0.435 14.315
+rect m1 -0.665 14.085 0.665 14.315
+
+# input tracks cross over at the axis
+# inp runs above inn on the left half and below it on the right, so that both nets see the tail
+# strips and the vdd rail alike, and inn bridges the crossing in metal3
+onto a.inpl -0.1
+onto a.inpr -0.1
+rect m2 -0.25 19.35 0.05 19.8
+onto a.innl -0.65
+via2 -0.65 19.35
+via2 0.8 19.8
+rect m3 -0.82 19.18 0.97 19.52
+rect m3 0.63 19.18 0.97 19.97
 
 # vdd from the pmos sources up both edges to the tap rail
 foreach x {-7.35 7.35} {
@@ -310,8 +297,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin vdd m1 -1.0 $yrail 1.0 [expr {$yrail + 0.4}]
 pin vss m1 -1.0 0.0 1.0 0.4
-pin inp m2 -0.65 19.65 0.65 19.95
-pin inn m2 -0.65 19.2 0.65 19.5
+pin inp m2 -3.9 19.65 -2.6 19.95
+pin inn m2 2.6 19.65 3.9 19.95
 pin clk m1 -6.815 5.0 -6.585 7.7
 pin cmp m3 6.03 1.5 6.37 10.0
 
