@@ -66,6 +66,27 @@ bootstrap_stress misses at ff_hot.
 | decision threshold in the last trial of codes 253 and 2 through the whole core, top-plate LSB; the comparator's common-mode kick meets unequal bottom-plate drive there | at most 0.2 | 0.029101 | LSB | ff_hot | 0.025486 | 0.029101 | met on the schematic |
 | dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 
+## Layout
+
+The three analog blocks of the core are drawn by Magic scripts with the kit's device generators,
+and `make all` builds their GDS from the scripts. Each passes DRC in the kit's KLayout deck and in
+Magic's full rules, LVS and extraction in its own configuration (signoff/kairn_cdac.toml,
+signoff/kairn_bootstrap.toml, signoff/kairn_comparator.toml), and every bench of the converter
+simulates their extraction. The picture below is drawn by layout/kairn_picture.py from the built
+GDS: kairn_cdac (strip arrays either side of the driver column), one kairn_bootstrap (placed
+twice in the core) and kairn_comparator. The core's top level and the logic are not drawn yet.
+
+![drawn blocks](doc/kairn_core_layout.png)
+
+| Block | Area (µm²) | Contents |
+|---|---|---|
+| kairn_cdac | 3780.5 | strip arrays and their met1 shields, ten driver pairs, top-plate switches, switch gate driver, enable delay |
+| kairn_bootstrap | 541.98 | boost and input MIMs, phase logic, gate pull-down, ten switch segments |
+| kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
+
+The areas are the CELL.area_um2 figures of `signoff run` on each block's configuration, as printed
+by the .ci/run named under Results.
+
 ## Use
 
 On a fresh machine of the project's kind (SKY130 under `PDK_ROOT`, ngspice with Icarus
