@@ -245,3 +245,11 @@ Systematic offset of the drawn comparator
    (shifts of 0.536 mV and 0.226 mV, single-bench run at tt). The added wire on xa and xb raised
    the resolve time at tt from 1.261 ns to 1.291 ns. About 0.38 mV of offset remains whose source
    was not found, and the SR latch's nets, which act only after the decision, are not balanced.
+
+Inner nets of the bootstrap under a layout fault
+   When signoff runs a planted layout fault, the patched cell's extraction has no schematic to be
+   matched against, so its nets are named by their labels alone. The track bench's post step reads
+   every net of every bootstrap MOSFET by name, and an unlabelled net would have stopped the
+   faulted run, which is no catch. Each of the sixteen inner nets of kairn_bootstrap now carries a
+   label on its metal2 track; the drawn shapes are unchanged (an XOR of the GDS before and after
+   found no difference) and the cell's own configuration still passes.

@@ -70,7 +70,7 @@ proc stub {name y} {
 }
 
 # one track: stubs from the terminals, vias at the columns
-proc track {y names {columns {}}} {
+proc track {y names {columns {}} {net ""}} {
     global upper
     set xs $columns
     foreach name $names { lappend xs [stub $name $y] }
@@ -80,6 +80,11 @@ proc track {y names {columns {}}} {
     }
     set xs [lsort -real $xs]
     rect m2 [expr {[lindex $xs 0] - 0.23}] [expr {$y - 0.14}] [expr {[lindex $xs end] + 0.23}] [expr {$y + 0.14}]
+    # inner nets carry labels, since the run of a layout fault names nets by label alone
+    if {$net ne ""} {
+        box [u [lindex $xs 0]] [u $y] [u [lindex $xs 0]] [u $y]
+        label $net c m2
+    }
 }
 
 proc column {x y1 y2} {
@@ -179,7 +184,7 @@ mim xcapvin 3 3 2.0 15.0
 
 # row 1 sources and drains
 track 0.3 {tapn1.t tapn2.t xmn1.a xmn2.a xmn3.a xmn4.a xmn5.a xmn6.a xmnr2.b xmnl1.a xmnl2.b xmpull.a} {2.4}
-track 0.75 {xmnr1.b xmnr2.a}
+track 0.75 {xmnr1.b xmnr2.a} {} nreset
 track 0.75 {xmnl1.b xmnl2.a} {13.12}
 foreach {name x} {xmn1.b 3.22 xmn2.b 4.32 xmn3.b 5.42 xmn4.b 6.52 xmn5.b 7.62 xmn6.b 8.72 xmpull.b 14.22} {
     track 1.2 $name [list $x]
@@ -187,25 +192,25 @@ foreach {name x} {xmn1.b 3.22 xmn2.b 4.32 xmn3.b 5.42 xmn4.b 6.52 xmn5.b 7.62 xm
 track 1.2 {xmnr1.a} {10.5}
 
 # gates of rows 1 and 2
-track 2.9 {xmn1.g xmp1.g} {}
-track 2.9 {xmn4.g xmp4.g} {5.42}
-track 2.9 {xmnr1.g xmpr2.g} {8.72}
+track 2.9 {xmn1.g xmp1.g} {} trackin
+track 2.9 {xmn4.g xmp4.g} {5.42} track3
+track 2.9 {xmnr1.g xmpr2.g} {8.72} kick2
 track 2.9 {xmcharge.g} {19.18}
-track 3.4 {xmn2.g xmp2.g} {3.22}
-track 3.4 {xmn5.g xmp5.g xmnl2.g xmpl2.g xmpoff.g} {6.52}
-track 3.4 {xmboost.g xmboost_b.g} {18.1}
-track 3.9 {xmn6.g xmp6.g} {7.62}
-track 4.4 {xmn3.g xmp3.g xmnr2.g xmpr1.g xmnl1.g xmpl1.g} {4.32}
-track 4.4 {xmpull.g xmhold.g xmhold_b.g} {13.12}
+track 3.4 {xmn2.g xmp2.g} {3.22} track1
+track 3.4 {xmn5.g xmp5.g xmnl2.g xmpl2.g xmpoff.g} {6.52} kick
+track 3.4 {xmboost.g xmboost_b.g} {18.1} pgate
+track 3.9 {xmn6.g xmp6.g} {7.62} kick1
+track 4.4 {xmn3.g xmp3.g xmnr2.g xmpr1.g xmnl1.g xmpl1.g} {4.32} track2
+track 4.4 {xmpull.g xmhold.g xmhold_b.g} {13.12} release
 
 # row 2 sources and drains
 foreach {name x} {xmp1.b 3.22 xmp2.b 4.32 xmp3.b 5.42 xmp4.b 6.52 xmp5.b 7.62 xmp6.b 8.72} {
     track 7.05 $name [list $x]
 }
 track 7.05 {xmpr2.a xmpr1.a} {10.5}
-track 7.05 {xmpl1.b xmpl2.a}
+track 7.05 {xmpl1.b xmpl2.a} {} prelease
 track 7.05 {xmhold.b xmhold_b.a} {14.22}
-track 7.05 {xmboost.b xmboost_b.a xmcharge.a taptop.t} {22.6}
+track 7.05 {xmboost.b xmboost_b.a xmcharge.a taptop.t} {22.6} top
 track 7.55 {tapp1.t tapp2.t xmp1.a xmp2.a xmp3.a xmp4.a xmp5.a xmp6.a xmpr2.b xmpr1.b xmpl1.a xmhold.a xmhold_b.b xmpoff.a xmcharge.b xmcascode.g}
 track 8.05 {xmpl2.b} {13.12}
 track 8.05 {xmpoff.b} {18.1}
@@ -214,7 +219,7 @@ track 8.05 {xmboost.a xmboost_b.b} {19.18}
 # row 3 sources and drains
 track 8.55 {xminput.a} {11.6}
 track 8.55 {xmfollow.b xmkick.a} {18.1}
-track 9.05 {xminput.b xmfollow.a xmkick.b xcapgate.a xcapgate.b xmreset.a} {20.3}
+track 9.05 {xminput.b xmfollow.a xmkick.b xcapgate.a xcapgate.b xmreset.a} {20.3} bottom
 track 9.55 {tapn3.t tapn4.t xmreset.b
     xcaptrack1.a xcaptrack1.b xcaptrack3.a xcaptrack3.b xcapkick.a xcapkick.b
     xcapkick1.a xcapkick1.b xcapkick2.a xcapkick2.b xcapreset.a xcapreset.b
@@ -227,12 +232,12 @@ track 11.3 {xcaptrack1.g} {3.22}
 track 11.3 {xcaptrack3.g} {5.42}
 track 11.3 {xcapkick1.g} {7.62}
 track 11.3 {xcaprelease.g} {13.12}
-track 11.3 {xcapmiddle.g} {14.22}
+track 11.3 {xcapmiddle.g} {14.22} middle
 track 11.8 {xcapkick.g xmkick.g} {6.52}
 track 12.3 {xmcascode.a} {14.22}
 track 12.8 {xcapkick2.g} {8.72}
-track 12.8 {xminput.g xmfollow.g xmcascode.b xcapgate.g} {9.85 19.18}
-track 13.8 {xcapreset.g xmreset.g} {10.5}
+track 12.8 {xminput.g xmfollow.g xmcascode.b xcapgate.g} {9.85 19.18} gate
+track 13.8 {xcapreset.g xmreset.g} {10.5} reset
 
 # columns
 column 2.4 0.3 15.2
