@@ -33,8 +33,10 @@ build/gds/kairn_cdac.gds: strips
 build/gds/kairn_cdac.gds build/gds/kairn_bootstrap.gds build/gds/kairn_comparator.gds: layout/kairn_draw.tcl
 
 build/gds/%.gds: layout/%.tcl spice/%.spice
-	rm -rf build/gds/$* && mkdir -p build/gds/$*
+	rm -rf build/gds/$* $@ && mkdir -p build/gds/$*
 	cd build/gds/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@# magic exits 0 after an error in the script, which then stops short of its gds write
+	! grep -n "^Error" build/gds/$*/magic.log
 	test -s $@ || { echo "$@ was not written, see build/gds/$*/magic.log"; exit 1; }
 
 test:

@@ -280,8 +280,8 @@ proc driver {bit nf wf wdown} {
         lrect m1 [expr {$x0 - 0.115}] 0.38 [expr {$x1 + 0.115}] 0.7
     }
     # pmos sources to the rail
-    foreach {x top} {6.98 0.42  8.42 0.42  10.42 0.84  11.42 0.84  11.98 0.84} {
-        m1v $x [expr {$yp + $top - 0.1}] $slab
+    foreach {x width} {6.98 0.42  8.42 0.42  10.42 0.84  11.42 0.84  11.98 0.84} {
+        m1v $x [expr {$yp + $width - 0.1}] $slab
     }
     # nor series node
     m1v 9.42 [expr {$yp + 0.74}] 4.52
@@ -426,8 +426,8 @@ globals
 foreach x {1.22 1.78 2.98 5.62 6.18} {
     m1v $x 0 [expr {$yn + 0.1}]
 }
-foreach {x top} {1.22 0.84  1.78 0.84  2.805 0.42  4.62 1.26  5.18 1.26  6.18 1.26  7.82 1.26  9.055 1.5  10.945 1.5} {
-    m1v $x [expr {$yp + $top - 0.1}] $slab
+foreach {x width} {1.22 0.84  1.78 0.84  2.805 0.42  4.62 1.26  5.18 1.26  6.18 1.26  7.82 1.26  9.055 1.5  10.945 1.5} {
+    m1v $x [expr {$yp + $width - 0.1}] $slab
 }
 lrect m1 4.505 0.38 5.295 0.7
 
