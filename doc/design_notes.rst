@@ -253,3 +253,10 @@ Inner nets of the bootstrap under a layout fault
    faulted run, which is no catch. Each of the sixteen inner nets of kairn_bootstrap now carries a
    label on its metal2 track; the drawn shapes are unchanged (an XOR of the GDS before and after
    found no difference) and the cell's own configuration still passes.
+   The convert bench was the longest: on the extracted core it converted about one code in two
+   minutes at tt, against one in 80 s on the schematic, so a corner would have taken close to
+   50 minutes. Capping its step at 0.5 ns and sampling the input's PWL every 1 ns gained almost
+   nothing, since the step is set by the clock edges. It now uses ngspice's KLU solver, which ran
+   the dac bench in 63 s against 112 s; its first two codes at tt (245 and 172) equal those of the
+   default solver, and no longer run was compared before the clean-clone CI run. The bench's time
+   limit was raised from 40 to 90 minutes.

@@ -187,7 +187,7 @@ xdecision clk cmp reset_n 0 0 vddl vddl decision sky130_fd_sc_hd__dfrtp_1
 xcore vinp vinn track cmp_clk {ctl} cmp vref vdd 0 kairn_core
 
 .save {SAVED}
-.options method=gear
+.options method=gear klu
 .tran 0.1n {schedule.stop:.4e}
 .control
 set num_threads=1
