@@ -30,12 +30,13 @@ SR latch compares the top plates once per bit, and a synchronous SystemVerilog c
 
 ## Results
 
-The specification's table as `signoff run signoff/kairn.toml` printed it in the `.ci/run` of commit
-acbf36a on a clean clone (2026-12-24, 11 minutes on 8 cores). Its verdict was SIGNOFF OPEN: every
-figure comes from the schematic, since no block is drawn yet, and the rows not measured or missed
-stand in `signoff/pending` with their reasons. The fault that uses a standard PMOS for the DAC
-drivers' pull-ups was caught; the one that bypasses the bootstrap's cascode can't be judged while
-bootstrap_stress misses at ff_hot.
+The table below predates the drawn core: it is the specification's table as `signoff run
+signoff/kairn.toml` printed it in the `.ci/run` of commit acbf36a on a clean clone (2026-12-24,
+11 minutes on 8 cores). Its verdict was SIGNOFF OPEN: every figure came from the schematic, since
+no block was drawn then, and the rows not measured or missed stood in `signoff/pending` with
+their reasons. The fault that uses a standard PMOS for the DAC drivers' pull-ups was caught; the
+one that bypasses the bootstrap's cascode could not be judged while bootstrap_stress missed at
+ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,8 +85,9 @@ twice in the core) and kairn_comparator. The core's top level and the logic are 
 | kairn_bootstrap | 541.98 | boost and input MIMs, phase logic, gate pull-down, ten switch segments |
 | kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
 
-The areas are the CELL.area_um2 figures of `signoff run` on each block's configuration, as printed
-by the .ci/run named under Results.
+The areas are the CELL.area_um2 figures that `signoff run` printed on each block's configuration
+when its layout was last changed; the clean-clone `.ci/run` of commit edfb308 runs the same
+configurations.
 
 ## Use
 
