@@ -260,3 +260,11 @@ Inner nets of the bootstrap under a layout fault
    the dac bench in 63 s against 112 s; its first two codes at tt (245 and 172) equal those of the
    default solver, and no longer run was compared before the clean-clone CI run. The bench's time
    limit was raised from 40 to 90 minutes.
+
+Decision threshold on the extracted core
+   The clean-clone CI run of commit edfb308 read comparator_threshold at 0.127 LSB at tt and
+   0.072 LSB at ss_cold, but 0.214 LSB at ss_hot and 0.382 LSB at ff_hot against the 0.2 LSB row.
+   The differential part, kick_lsb, was 0.126 and 0.250 LSB there, against 0.029 LSB at ff_hot on
+   the schematic, so the drivers' pull-up and pull-down no longer balance the comparator's kick
+   once the strips' and drivers' wiring is extracted. This is not mended yet; the row stands in
+   the pending list.
