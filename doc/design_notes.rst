@@ -268,3 +268,11 @@ Decision threshold on the extracted core
    the schematic, so the drivers' pull-up and pull-down no longer balance the comparator's kick
    once the strips' and drivers' wiring is extracted. This is not mended yet; the row stands in
    the pending list.
+
+Aperture delay on the extracted core
+   The same CI run fitted an aperture delay of 1.603 ns at ss_cold, over the 1.5 ns bound of the
+   aperture_delay row, against 0.78 ns on the schematic; tt read 0.401 ns, ss_hot 0.971 ns and
+   ff_hot 0.446 ns. The code error stayed at 0.53 to 0.75 LSB at every corner, so no cycle slipped.
+   The extracted top-plate wiring and switches slow the top plates' settling towards vref, which
+   moves the effective sampling instant earlier, but the cause has not been analysed. The row
+   stands in the pending list.
