@@ -4,6 +4,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from kairn.netlist import subcircuits
+
 ROOT = Path(__file__).resolve().parent.parent
 STRIPS = ROOT / "spice" / "kairn_strips.spice"
 BITS = range(10)
@@ -20,36 +22,21 @@ def farads_to_ff(text):
 
 def couplings(path, cell):
     """Capacitance between each pair of nets of one subcircuit, in fF, both orders summed."""
-    text = Path(path).read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    caps = defaultdict(float)
-    inside = found = False
-    for line in lines:
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c"):
-            if len(fields) < 4:
-                raise ValueError(f"{path}: capacitor line {line!r}")
-            value = next((field for field in fields[3:] if "=" not in field), None)
-            if value is None:
-                raise ValueError(f"{path}: capacitor with no value {line!r}")
-            first, second = fields[1], fields[2]
-            if first != second:
-                caps[tuple(sorted((first, second)))] += farads_to_ff(value)
-    if not found:
+    found = subcircuits(Path(path).read_text()).get(cell)
+    if found is None:
         raise ValueError(f"{path}: no subcircuit {cell}")
+    caps = defaultdict(float)
+    for fields in found[1]:
+        if not fields[0].startswith("c"):
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"{path}: capacitor line {' '.join(fields)!r}")
+        value = next((field for field in fields[3:] if "=" not in field), None)
+        if value is None:
+            raise ValueError(f"{path}: capacitor with no value {' '.join(fields)!r}")
+        first, second = fields[1], fields[2]
+        if first != second:
+            caps[tuple(sorted((first, second)))] += farads_to_ff(value)
     if not caps:
         raise ValueError(f"{path}: {cell} holds no capacitance")
     return caps

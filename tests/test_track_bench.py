@@ -37,23 +37,22 @@ def test_pairs_follow_the_simulated_netlist():
     assert len(pairs) == 16
 
 
-def test_stress_names_the_largest_pair(tmp_path):
+def case_stress(tmp_path, levels):
     pairs = case_pairs()
     waves = quiet_waves(pairs)
-    waves["xcore.xbsn.gate"] = np.array([0, 1.0, 2.0, 1.0, 0])
-    value, where = track_post.stress(pairs, write_waves(tmp_path / "w.txt", waves))
+    waves.update({net: np.broadcast_to(level, 5).astype(float) for net, level in levels.items()})
+    return track_post.stress(pairs, write_waves(tmp_path / "w.txt", waves))
+
+
+def test_stress_names_the_largest_pair(tmp_path):
+    value, where = case_stress(tmp_path, {"xcore.xbsn.gate": [0, 1.0, 2.0, 1.0, 0]})
     assert value == pytest.approx(2.0)
     assert "xbsn.x" in where
 
 
 def test_body_is_judged_against_the_nearer_terminal(tmp_path):
-    pairs = case_pairs()
-    waves = quiet_waves(pairs)
     # the switch's source and drain move apart: the body is 3 V from one and 0.5 V from the other
-    waves["vinp"] = np.full(5, 3.0)
-    waves["xcore.d0"] = np.full(5, 0.5)
-    waves["xcore.xbsp.gate"] = np.full(5, 1.75)
-    value, where = track_post.stress(pairs, write_waves(tmp_path / "w.txt", waves))
+    value, where = case_stress(tmp_path, {"vinp": 3.0, "xcore.d0": 0.5, "xcore.xbsp.gate": 1.75})
     assert value == pytest.approx(2.5)
     assert "Vds" in where
 
