@@ -232,6 +232,34 @@ Bench run time on the extracted core
    against 443 s. The threshold bench read shifts of −2.021 mV and −2.553 mV against −2.023 mV and
    −2.334 mV, a difference within one step of its bisection (0.375 mV), in 433 s against about
    1250 s (single-bench runs at tt of commit a5bb9c9 in two scratch copies).
+   The convert bench was the longest: on the extracted core it converted about one code in two
+   minutes at tt, against one in 80 s on the schematic, so a corner would have taken close to
+   50 minutes. Capping its step at 0.5 ns and sampling the input's PWL every 1 ns gained almost
+   nothing, since the step is set by the clock edges. It now uses ngspice's KLU solver, which ran
+   the dac bench in 63 s against 112 s; its first two codes at tt (245 and 172) equal those of the
+   default solver, and no longer run was compared before the clean-clone CI run. The bench's time
+   limit was raised from 40 to 90 minutes.
+   The clean-clone CI run of edfb308 still took 3683 s, 3277 s of it in the converter's spec
+   check, against the 30 minutes that CI may take on 8 cores. Single-bench runs at tt on this
+   machine (scratch copies of 3ce1d9c, several at once) gave the shares: the sampling bench about
+   6 minutes a run, and it runs at four corners and eight mismatch samples; the threshold bench
+   369 s, at four corners and eight samples; the convert bench 1846 s at one corner; track 108 s,
+   dac 76 s, the comparator and offset benches seconds. Three changes, none of them to a limit or
+   to what a bench measures:
+   KLU for every bench of the converter's configuration. It is a direct solver like the default
+   one, and the threshold bench at tt printed the same shifts to every digit (0.53705 mV and
+   0.0060366 mV) in 221 s against 369 s; the sampling bench printed the same 88.17 dB.
+   reltol 1e-3 in the convert deck alone, against the project's 1e-4. The convert bench at tt gave
+   the same 20 codes in 1100 s against 1846 s; the top-plate difference 20 ps before each of the
+   163 comparator edges agreed within 0.094 mV (0.022 top-plate LSB, median 0.012 mV), and the
+   comparator edges within 22 ps. The threshold and sampling benches, whose figures are fractions
+   of a millivolt, keep 1e-4.
+   The convert deck split in two segments that run as two ngspice processes side by side, each
+   from its own power-up: the first ten sine conversions, then the last six with the dc inputs,
+   the enable drop and the conversions after it. The second segment's input keeps the sine's phase
+   of one long run, and the aperture fit reads both segments' waveforms on that run's time. At tt
+   the split bench gave the same 20 codes as the single deck, in 677 s (single-bench run of the
+   working tree with the wider top-plate switches, below).
 
 Systematic offset of the drawn comparator
    With the drawn comparator in the extracted core, the threshold bench read 0.559 LSB at tt
@@ -253,13 +281,6 @@ Inner nets of the bootstrap under a layout fault
    faulted run, which is no catch. Each of the sixteen inner nets of kairn_bootstrap now carries a
    label on its metal2 track; the drawn shapes are unchanged (an XOR of the GDS before and after
    found no difference) and the cell's own configuration still passes.
-   The convert bench was the longest: on the extracted core it converted about one code in two
-   minutes at tt, against one in 80 s on the schematic, so a corner would have taken close to
-   50 minutes. Capping its step at 0.5 ns and sampling the input's PWL every 1 ns gained almost
-   nothing, since the step is set by the clock edges. It now uses ngspice's KLU solver, which ran
-   the dac bench in 63 s against 112 s; its first two codes at tt (245 and 172) equal those of the
-   default solver, and no longer run was compared before the clean-clone CI run. The bench's time
-   limit was raised from 40 to 90 minutes.
 
 Decision threshold on the extracted core
    The clean-clone CI run of commit edfb308 read comparator_threshold at 0.127 LSB at tt and
@@ -273,6 +294,21 @@ Aperture delay on the extracted core
    The same CI run fitted an aperture delay of 1.603 ns at ss_cold, over the 1.5 ns bound of the
    aperture_delay row, against 0.78 ns on the schematic; tt read 0.401 ns, ss_hot 0.971 ns and
    ff_hot 0.446 ns. The code error stayed at 0.53 to 0.75 LSB at every corner, so no cycle slipped.
-   The extracted top-plate wiring and switches slow the top plates' settling towards vref, which
-   moves the effective sampling instant earlier, but the cause has not been analysed. The row
-   stands in the pending list.
+   The convert bench fits the delay to 16 quantized codes, so each figure carries about 0.15 ns of
+   quantization noise. A scratch deck that holds 19 samples of a 4.9 MHz sine on the extracted core,
+   as the sampling bench does, and fits the phase of the held top-plate difference against each
+   switch gate's crossing read 1.464 ns at ss_cold and 0.546 ns at tt (single runs of that deck,
+   not part of the project). The switch gate falls in under 0.1 ns there, so the delay is the top
+   plates' tracking lag: while tracking, the bottom plates follow the input and the top plates
+   follow vref through the top-plate switches, whose resistance times the top-plate capacitance
+   sets the charge that much earlier. At ss_cold those lvt switches see 0.81 V of gate drive with
+   source and drain at 0.9 V and the body at ground, so they are barely on. The layout had drawn
+   each 2 µm switch as two 1 µm devices, where the schematic has one 2 µm device; how much of the
+   rise from the schematic's 0.78 ns comes from the narrower devices' model bin and how much from
+   the extracted top-plate capacitance was not separated. Each side is now 3 µm, drawn as two 1.5 µm
+   devices in the same place and on the same gate line; the deck read 0.970 ns at ss_cold (9
+   samples), the held gain fell from 0.599 to 0.593 with the switches' added junction, and the
+   track bench read the same stress as the CI run of edfb308 (1.9386 V at ff_hot, 1.7967 V at
+   ss_cold) and settling of 0.153 and 0.147 LSB (single-bench runs); at the crossing of ss, 1.89 V
+   and 0 C the stress read 1.9659 V against 1.9621 V. kairn_cdac's own configuration passed with the
+   change.

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -74,26 +75,34 @@ def kit_subcircuits(names, destination):
 
 
 class Schedule:
-    """Clock edges, enable, and the differential input of every conversion."""
+    """Clock edges, enable, and the differential input of the conversions of one segment.
 
-    def __init__(self):
+    The bench's conversions run as two segments in two ngspice processes, each from its own
+    power-up: the first ten sine conversions, then the last six with the dc inputs, the enable drop
+    and the conversions after it. A segment's local time plus its shift is the time that the same
+    conversion would have in one long run, so the sine keeps its phase across the split."""
+
+    def __init__(self, sines, tail):
         self.release = 302e-9
         self.first_start = self.edge_after(self.release, 3)
+        self.shift = sines[0] * CONVERSION
         self.conversions = []
         start = self.first_start
-        for index in range(SINE_SAMPLES):
-            self.conversions.append(("sine", start, None))
+        for index in sines:
+            self.conversions.append(("sine", start, index))
             start += CONVERSION
-        for value in DC_INPUTS:
-            self.conversions.append(("dc", start, value))
-            start += CONVERSION
-        self.conversions.append(("dropped", start, 0.3))
-        self.drop = start + 6.3 * PERIOD
-        self.restore = self.drop + 5.55 * PERIOD
-        start = self.edge_after(self.restore, 3)
-        for value in AFTER_DROP:
-            self.conversions.append(("dc", start, value))
-            start += CONVERSION
+        self.drop = None
+        if tail:
+            for value in DC_INPUTS:
+                self.conversions.append(("dc", start, value))
+                start += CONVERSION
+            self.conversions.append(("dropped", start, 0.3))
+            self.drop = start + 6.3 * PERIOD
+            self.restore = self.drop + 5.55 * PERIOD
+            start = self.edge_after(self.restore, 3)
+            for value in AFTER_DROP:
+                self.conversions.append(("dc", start, value))
+                start += CONVERSION
         self.stop = start + PERIOD
 
     @staticmethod
@@ -105,9 +114,10 @@ class Schedule:
         return start + 3 * PERIOD
 
     def sine(self, time):
+        """The input at local time: the sine of one long run, whose first sample is sine index 0."""
         first = self.sampling_edge(self.first_start)
         frequency = SINE_CYCLES / (SINE_SAMPLES * CONVERSION)
-        return SINE_AMPLITUDE * math.cos(2 * math.pi * frequency * (time - first))
+        return SINE_AMPLITUDE * math.cos(2 * math.pi * frequency * (time + self.shift - first))
 
     def differential(self):
         """PWL points of the differential input; each change starts 10 ns after a sampling edge."""
@@ -120,8 +130,12 @@ class Schedule:
                 points.append((time, self.sine(time) if kind == "sine" else value))
                 time += step
         last = self.conversions[-1][2]
-        points.append((self.stop, last))
+        points.append((self.stop, self.sine(self.stop) if self.conversions[-1][0] == "sine" else last))
         return points
+
+
+# the first ten sine conversions; the last six, the dc inputs and the enable drop
+SEGMENTS = (("a", range(0, 10), False), ("b", range(10, SINE_SAMPLES), True))
 
 
 def write_deck(directory, schedule, delays, corner):
@@ -132,9 +146,10 @@ def write_deck(directory, schedule, delays, corner):
     positive = " ".join(f"{t:.4e} {vcm + v / 2:.6f}" for t, v in differential)
     negative = " ".join(f"{t:.4e} {vcm - v / 2:.6f}" for t, v in differential)
     ramp = 200e-9
-    enable = (f"0 0 {schedule.release:.4e} 0 {schedule.release + 0.1e-9:.4e} {vdd} "
-              f"{schedule.drop:.4e} {vdd} {schedule.drop + 0.1e-9:.4e} 0 "
-              f"{schedule.restore:.4e} 0 {schedule.restore + 0.1e-9:.4e} {vdd}")
+    enable = f"0 0 {schedule.release:.4e} 0 {schedule.release + 0.1e-9:.4e} {vdd}"
+    if schedule.drop is not None:
+        enable += (f" {schedule.drop:.4e} {vdd} {schedule.drop + 0.1e-9:.4e} 0 "
+                   f"{schedule.restore:.4e} 0 {schedule.restore + 0.1e-9:.4e} {vdd}")
     buffers = []
     for name in LOGIC_OUTPUTS:
         key = "ctl" if name.startswith("ctl") else name
@@ -149,8 +164,8 @@ def write_deck(directory, schedule, delays, corner):
     outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     code_bits = " ".join(f"d_code{bit}" for bit in range(7, -1, -1))
     deck = f"""kairn whole-circuit conversion
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
+.include {Path(os.environ['SIGNOFF_HEADER']).resolve()}
+.include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}
 .include {ROOT}/spice/kairn_core.spice
 .include kit_cells.spice
 
@@ -187,7 +202,10 @@ xdecision clk cmp reset_n 0 0 vddl vddl decision sky130_fd_sc_hd__dfrtp_1
 xcore vinp vinn track cmp_clk {ctl} cmp vref vdd 0 kairn_core
 
 .save {SAVED}
-.options method=gear klu
+* KLU for the extracted core's matrix; reltol 1e-3 here against the project's 1e-4: at tt every
+* code and the top-plate difference before every comparator edge agreed with 1e-4 (design notes,
+* Bench run time on the extracted core)
+.options method=gear klu reltol=1e-3
 .tran 0.1n {schedule.stop:.4e}
 .control
 set num_threads=1
@@ -208,69 +226,108 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def analyse(directory, schedule, vdd, vref):
+def segment_results(directory, schedule, vdd, vref):
+    """Sampling instants, codes, and the per-conversion figures of one segment, in local time."""
     waves = rawfile.read(directory / "convert.raw")
     time = waves["time"]
     topgate = waves["v(xcore.xdac.topgate)"]
-    differential = waves["v(inp_source)"] - waves["v(inn_source)"]
     instants = crossings(time, topgate, vdd / 2, rising=False)
     instants = instants[instants > schedule.first_start]
     expected = [schedule.sampling_edge(start) for _, start, _ in schedule.conversions]
     if len(instants) != len(expected):
-        raise RuntimeError(f"{len(instants)} sampling instants for {len(expected)} conversions")
+        raise RuntimeError(f"{directory.name}: {len(instants)} sampling instants for {len(expected)} conversions")
     for instant, edge in zip(instants, expected):
         if not 0 < instant - edge < 3e-9:
-            raise RuntimeError(f"sampling at {instant * 1e9:.3f} ns, edge at {edge * 1e9:.3f} ns")
+            raise RuntimeError(f"{directory.name}: sampling at {instant * 1e9:.3f} ns, edge at {edge * 1e9:.3f} ns")
 
     records = measure.read_codes(directory / "codes.txt")
     judged = [index for index, (kind, _, _) in enumerate(schedule.conversions) if kind != "dropped"]
     if len(records) != len(judged):
-        raise RuntimeError(f"{len(records)} codes for {len(judged)} judged conversions")
+        raise RuntimeError(f"{directory.name}: {len(records)} codes for {len(judged)} judged conversions")
     for index, (time_ns, _) in zip(judged, records):
         latency = time_ns * 1e-9 - instants[index]
         if not 9 * PERIOD < latency < 10 * PERIOD:
-            raise RuntimeError(f"code at {time_ns} ns is {latency * 1e9:.2f} ns after its sample")
+            raise RuntimeError(f"{directory.name}: code at {time_ns} ns is {latency * 1e9:.2f} ns after its sample")
 
-    # the charge is set before the switch gate's crossing, by the top-plate switch's R times C_top
-    sine = [position for position, index in enumerate(judged) if schedule.conversions[index][0] == "sine"]
-    delay, _ = measure.aperture_fit([records[position][1] for position in sine],
-                                    [instants[judged[position]] for position in sine], time, differential)
-    sampled = np.interp(instants - delay, time, differential)
-
-    codes, inputs, lines = [], [], []
-    for index, (_, code) in zip(judged, records):
-        codes.append(code)
-        inputs.append(sampled[index])
-        lines.append(f"{(instants[index] - delay) * 1e9:.4f} {sampled[index]:.6f} {code}")
-    (directory / "samples.txt").write_text("\n".join(lines) + "\n")
-
-    errors = measure.code_errors_lsb(codes, inputs)
-    dc_codes = [codes[judged.index(i)] for i, (kind, _, value) in enumerate(schedule.conversions)
-                if kind == "dc" and value in DC_INPUTS]
-    full_scale_error = max(abs(dc_codes[0] - 253), abs(dc_codes[1] - 2))
-
-    # analog power over the sine conversions, supply and reference sources
+    # analog energy over the sine conversions, supply and reference sources
+    sines = [index for index in judged if schedule.conversions[index][0] == "sine"]
     begin = schedule.first_start
-    end = begin + SINE_SAMPLES * CONVERSION
+    end = begin + len(sines) * CONVERSION
     window = (time >= begin) & (time <= end)
     power = -(waves["v(vdd)"] * waves["i(vdda)"] + waves["v(vref_source)"] * waves["i(vrefs)"])
-    analog_power = np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])
+    energy = np.trapezoid(power[window], time[window])
+    duration = time[window][-1] - time[window][0]
 
-    # top-plate movement in the last 0.5 ns before the comparator edge of cycle 4
+    # top-plate step at the first trial (alpha) and movement in the last 0.5 ns before the
+    # comparator edge of cycle 4
     top = waves["v(xcore.topp)"] - waves["v(xcore.topn)"]
     comparator_edges = crossings(time, waves["v(xcore.cmp_clk_buf)"], vdd / 2, rising=True)
     movements, alphas = [], []
-    for index in judged[:SINE_SAMPLES]:
+    for index in sines:
         start = schedule.conversions[index][1]
         edges = comparator_edges[(comparator_edges > start + 3 * PERIOD)
                                  & (comparator_edges < start + 5 * PERIOD)]
         if len(edges) != 2:
-            raise RuntimeError(f"{len(edges)} comparator edges in cycles 3 and 4")
+            raise RuntimeError(f"{directory.name}: {len(edges)} comparator edges in cycles 3 and 4")
         before, after = np.interp(edges, time, top)
         alphas.append(abs(after - before) / (64 * 2 * vref / 256))
         movements.append(abs(np.interp(edges[1], time, top) - np.interp(edges[1] - 0.5e-9, time, top)))
-    alpha = float(np.median(alphas))
-    settle = max(movements) / (alpha * measure.LSB)
+
+    conversions = []
+    for index, (_, code) in zip(judged, records):
+        kind, _, value = schedule.conversions[index]
+        conversions.append((kind, value, instants[index] + schedule.shift, code))
+    # the segment's waveform from its first conversion on, in the time of one long run
+    keep = time >= schedule.first_start - 5e-9
+    differential = waves["v(inp_source)"] - waves["v(inn_source)"]
+    return {
+        "conversions": conversions,
+        "time": time[keep] + schedule.shift,
+        "differential": differential[keep],
+        "energy": energy,
+        "duration": duration,
+        "alphas": alphas,
+        "movements": movements,
+    }
+
+
+def analyse(directory, segments, vdd, vref):
+    parts = [segment_results(directory / name, schedule, vdd, vref) for name, schedule in segments]
+    conversions = [item for part in parts for item in part["conversions"]]
+
+    # one input waveform for the fit: each segment up to where the next one's conversions begin
+    times, signals = [], []
+    for number, part in enumerate(parts):
+        time, signal = part["time"], part["differential"]
+        if number + 1 < len(parts):
+            mask = time < parts[number + 1]["time"][0]
+            time, signal = time[mask], signal[mask]
+        times.append(time)
+        signals.append(signal)
+    time = np.concatenate(times)
+    differential = np.concatenate(signals)
+    if np.any(np.diff(time) <= 0):
+        raise RuntimeError("the segments' waveforms do not join in time")
+
+    # the charge is set before the switch gate's crossing, by the top-plate switch's R times C_top
+    sine = [item for item in conversions if item[0] == "sine"]
+    if len(sine) != SINE_SAMPLES:
+        raise RuntimeError(f"{len(sine)} sine conversions for {SINE_SAMPLES}")
+    instants = np.array([item[2] for item in conversions])
+    delay, _ = measure.aperture_fit([item[3] for item in sine], [item[2] for item in sine], time, differential)
+    inputs = np.interp(instants - delay, time, differential)
+    codes = [item[3] for item in conversions]
+
+    lines = [f"{(instant - delay) * 1e9:.4f} {value:.6f} {code}"
+             for instant, value, code in zip(instants, inputs, codes)]
+    (directory / "samples.txt").write_text("\n".join(lines) + "\n")
+
+    errors = measure.code_errors_lsb(codes, inputs)
+    dc_codes = [item[3] for item in conversions if item[0] == "dc" and item[1] in DC_INPUTS]
+    full_scale_error = max(abs(dc_codes[0] - 253), abs(dc_codes[1] - 2))
+    analog_power = sum(part["energy"] for part in parts) / sum(part["duration"] for part in parts)
+    alpha = float(np.median([value for part in parts for value in part["alphas"]]))
+    settle = max(value for part in parts for value in part["movements"]) / (alpha * measure.LSB)
 
     print(f"conversions = {len(codes)}")
     print("codes = " + " ".join(str(code) for code in codes))
@@ -299,16 +356,30 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-s", "kairn_sar_cosim", "-o", str(directory / "kairn_sar_cosim"),
                     str(ROOT / "rtl/kairn_sar.sv"), str(ROOT / "bench/kairn_sar_cosim.sv")],
                    check=True)
-    kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")
-    schedule = Schedule()
-    write_deck(directory, schedule, delays, corner)
-    with open(directory / "convert.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT)
-    text = (directory / "convert.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*(Error|.*simulation interrupted)", text, re.M | re.I):
-        raise RuntimeError(f"ngspice failed, see {directory / 'convert.log'}")
-    analyse(directory, schedule, corner["vdd"], corner["vref"])
+    segments = [(name, Schedule(sines, tail)) for name, sines, tail in SEGMENTS]
+    # each segment in a folder of its own, since the co-simulated logic writes codes.txt where it runs
+    for name, schedule in segments:
+        folder = directory / name
+        folder.mkdir(exist_ok=True)
+        shutil.copy(directory / "kairn_sar_cosim", folder / "kairn_sar_cosim")
+        kit_subcircuits(KIT_CELLS, folder / "kit_cells.spice")
+        write_deck(folder, schedule, delays, corner)
+    # one single-threaded ngspice process a segment, side by side
+    running = []
+    for name, _ in segments:
+        log = open(directory / name / "convert.log", "w")
+        running.append((name, log, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=directory / name,
+                                                    stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for name, log, process in running:
+        code = process.wait()
+        log.close()
+        text = (directory / name / "convert.log").read_text()
+        if code != 0 or re.search(r"^\s*(Error|.*simulation interrupted)", text, re.M | re.I):
+            failed.append(str(directory / name / "convert.log"))
+    if failed:
+        raise RuntimeError("ngspice failed, see " + ", ".join(failed))
+    analyse(directory, segments, corner["vdd"], corner["vref"])
 
 
 if __name__ == "__main__":

@@ -482,10 +482,10 @@ m2h 1.45 -3.415 0.78
 m2v -2.585 2.0 $yX
 m2h $yX -2.585 10.0
 
-# top-plate switches under the ends of their routes on one gate line, each as two 1 um devices
+# top-plate switches under the ends of their routes on one gate line, each as two 1.5 um devices
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 foreach {name x} {xswpa 7.6 xswpb 8.6 xswna 11.4 xswnb 12.4} {
-    device $name $nlvt 1.0 0.15 $x 7.0 down
+    device $name $nlvt 1.5 0.15 $x 7.0 down
 }
 foreach {x0 x1} {7.82 8.38  11.62 12.18} {
     m1v $x0 7.9 8.6

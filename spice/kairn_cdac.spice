@@ -15,10 +15,13 @@ xtgp2 topgate trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 xtgn2 topgate trackb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * top-plate switches
-* lvt for overdrive at 0.9 v with body effect, 12 kohm at ss_cold, a 0.9 ns time constant with the top plate;
+* lvt for overdrive at 0.9 v with body effect; their resistance times the top plate sets the charge
+* ahead of the gate's crossing, the aperture delay, largest at ss_cold. 3 um a side, drawn as two
+* 1.5 um devices: at 2 um drawn as two 1 um devices the extracted core's delay was 1.46 ns at
+* ss_cold against the 1.5 ns bound, at 3 um 0.97 ns (design notes, Aperture delay on the extracted core);
 * equal devices on one gate keep the charge injection common mode
-xswp topp topgate vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswn topn topgate vref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswp topp topgate vref vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xswn topn topgate vref vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * driver enable delay
 * poly resistor into a pmos gate held in inversion sets the 0.6 to 1.0 ns wait after track falls;
