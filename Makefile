@@ -48,11 +48,19 @@ check: test signoff
 convert:
 	signoff sim signoff/kairn.toml convert --corner tt
 
+# the drawn blocks' own configurations run on one core each beside the converter's, which takes
+# the rest; their output follows the converter's
+CELL_CONFIGS := $(filter-out signoff/kairn.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 signoff:
-	@status=0; for config in signoff/*.toml; do \
-	  case "$$config" in *.limits.toml) continue ;; esac; \
-	  signoff run "$$config" || status=1; \
-	done; exit $$status
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(CELL_CONFIGS); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
+	  signoff run -j 1 "$$config" > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/kairn.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CELL_CONFIGS); do cat build/signoff/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # each block's shortest bench at the crossings, outside CI: ss at 1.89 V and 0 C, ff at 1.71 V and
 # 100 C, and the passives against the transistors; doc/crossings.rst records the figures

@@ -254,12 +254,19 @@ Bench run time on the extracted core
    163 comparator edges agreed within 0.094 mV (0.022 top-plate LSB, median 0.012 mV), and the
    comparator edges within 22 ps. The threshold and sampling benches, whose figures are fractions
    of a millivolt, keep 1e-4.
-   The convert deck split in two segments that run as two ngspice processes side by side, each
-   from its own power-up: the first ten sine conversions, then the last six with the dc inputs,
-   the enable drop and the conversions after it. The second segment's input keeps the sine's phase
-   of one long run, and the aperture fit reads both segments' waveforms on that run's time. At tt
-   the split bench gave the same 20 codes as the single deck, in 677 s (single-bench run of the
-   working tree with the wider top-plate switches, below).
+   The convert deck split in segments that run as ngspice processes side by side, each from its
+   own power-up. A later segment's input keeps the sine's phase of one long run, and the aperture
+   fit reads the segments' waveforms on that run's time. In two segments (the first ten sine
+   conversions, then the last six with the dc inputs, the enable drop and the conversions after
+   it) the bench gave the same 20 codes at tt as the single deck, in 677 s (single-bench run of the
+   working tree with the wider top-plate switches, below). The clean-clone CI run of 34a1fce with
+   these three changes took 1915 s, 1656 s of it in the converter's spec check, still over the 30
+   minutes. The deck is now three segments (eight sine conversions, eight more, then the dc
+   inputs with the enable drop), and the supplies ramp over 50 ns with enable released 52 ns
+   later, where the single deck had ramped over 200 ns and released at 302 ns: nothing in the
+   bench reads the ramp, and the logic's reset test is the logic bench's. At tt this gave the
+   same 20 codes again in 401 s. The drawn blocks' own configurations, which take seconds, now
+   run beside the converter's in `make signoff` instead of after it.
 
 Systematic offset of the drawn comparator
    With the drawn comparator in the extracted core, the threshold bench read 0.559 LSB at tt
@@ -289,6 +296,18 @@ Decision threshold on the extracted core
    the schematic, so the drivers' pull-up and pull-down no longer balance the comparator's kick
    once the strips' and drivers' wiring is extracted. This is not mended yet; the row stands in
    the pending list.
+   Single threshold runs at each corner on the extracted core (scratch copies of 3ce1d9c, no
+   mismatch) split the two ends. Frame a (code 253) and frame b (code 2) moved by +0.537 and
+   +0.006 mV at tt, +0.171 and +0.301 mV at ss_cold, +0.845 and −0.151 mV at ss_hot, +1.631 and
+   −0.501 mV at ff_hot, with a top-plate LSB of 4.24 to 4.27 mV. The part common to both ends, an
+   offset, is 0.27, 0.24, 0.35 and 0.57 mV; the part of opposite sign, the kick through unequal
+   drive, is ±0.27, ∓0.07, ±0.50 and ±1.07 mV. At ff_hot the offset alone uses 0.13 of the
+   0.2 LSB, so the kick would have to stay within ±0.3 mV there while it spans 2.2 mV between
+   ss_cold and ff_hot. The on-resistance near the rails of the unary pair as drawn (eight
+   2.2 µm lvt fingers against one 0.9 µm nfet, kit models, a dc operating point) is 874 and 790 Ω
+   at tt, 1356 and 971 Ω at ss_cold, 1087 and 1365 Ω at ss_hot and 669 and 779 Ω at ff_hot; the
+   kick does not follow the difference of these alone (it is largest at ff_hot, where the
+   difference is smaller than at ss_hot), so the edge rate of the kick, faster at ff, weighs in.
 
 Aperture delay on the extracted core
    The same CI run fitted an aperture delay of 1.603 ns at ss_cold, over the 1.5 ns bound of the
@@ -311,4 +330,10 @@ Aperture delay on the extracted core
    track bench read the same stress as the CI run of edfb308 (1.9386 V at ff_hot, 1.7967 V at
    ss_cold) and settling of 0.153 and 0.147 LSB (single-bench runs); at the crossing of ss, 1.89 V
    and 0 C the stress read 1.9659 V against 1.9621 V. kairn_cdac's own configuration passed with the
-   change.
+   change. The clean-clone CI run of 34a1fce then fitted 0.411 ns at tt, 0.936 ns at ss_cold,
+   0.776 ns at ss_hot and 0.433 ns at ff_hot. The wider switches cost some of the sampling
+   network's linearity: sampling_sfdr read 86.76, 81.87, 83.51 and 84.71 dB there, against
+   83.17 dB (ss_hot) to 88.17 dB (tt) in the CI run of edfb308, all far above the 58 dB row; their
+   larger channel charge, split between the top plate and vref at turn-off while the top plate
+   still carries the tracking lag, is the likely path, not separated by a run. Track settling read
+   0.143 to 0.172 LSB against 0.129 to 0.159 LSB.

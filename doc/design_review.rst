@@ -177,3 +177,22 @@ part of the work that will cover it; those parts stand in the pending list.
      - The bench prints comparator.input_mv, the smallest differential at the pins 20 ps before
        the four clock edges.
      - Built now: comparator bench, every corner (a printed figure, with no row).
+   * - C5
+     - On the extracted core the convert bench fitted an aperture delay of 1.603 ns at ss_cold,
+       over the 1.5 ns bound. The switch gate falls in under 0.1 ns; the delay is the top plates'
+       tracking lag through the top-plate switches, which are barely on at ss_cold, and the
+       layout had drawn each 2 µm switch as two 1 µm devices.
+     - major
+     - The top-plate switches are 3 µm a side, drawn as two 1.5 µm devices on the same gate line
+       (design notes, Aperture delay on the extracted core).
+     - Built now: row aperture_delay at every corner on the extracted core, in the convert bench.
+   * - C6
+     - On the extracted core the decision threshold at codes 253 and 2 reads 0.214 LSB at ss_hot
+       and 0.382 LSB at ff_hot against 0.2 LSB, from 0.029 LSB at ff_hot on the schematic: the
+       comparator's kick meets the drivers' pull-ups and pull-downs, which no longer balance once
+       the pull-ups are drawn as fingers, and a systematic offset of 0.24 to 0.57 mV rides on both
+       ends.
+     - major
+     - Open. The row stands in the pending list with its figures and the attempts recorded in the
+       design notes (Decision threshold on the extracted core).
+     - Built now: threshold bench at every corner and over eight mismatch samples.

@@ -22,6 +22,7 @@ SINE_SAMPLES = 16
 SINE_AMPLITUDE = 0.827
 DC_INPUTS = (0.88, -0.88)
 AFTER_DROP = (-0.45, 0.6)
+RAMP = 50e-9
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfrtp_1")
 SAVED = ("v(inp_source) v(inn_source) v(xcore.xdac.topgate) v(xcore.topp) v(xcore.topn) "
          "v(xcore.cmp_clk_buf) i(vdda) i(vrefs) v(vref_source) v(vdd)")
@@ -77,15 +78,17 @@ def kit_subcircuits(names, destination):
 class Schedule:
     """Clock edges, enable, and the differential input of the conversions of one segment.
 
-    The bench's conversions run as two segments in two ngspice processes, each from its own
-    power-up: the first ten sine conversions, then the last six with the dc inputs, the enable drop
-    and the conversions after it. A segment's local time plus its shift is the time that the same
-    conversion would have in one long run, so the sine keeps its phase across the split."""
+    The bench's conversions run as three segments in three ngspice processes, each from its own
+    power-up: the first eight sine conversions, the last eight, and the dc inputs with the enable
+    drop and the conversions after it. A segment's local time plus its shift is the time that the
+    same conversion would have in one long run, so the sine keeps its phase across the split."""
 
-    def __init__(self, sines, tail):
-        self.release = 302e-9
+    def __init__(self, first, sines, tail):
+        # supplies ramp over RAMP, enable is released 52 ns after that and conversions start on the
+        # third clock edge after the release
+        self.release = RAMP + 52e-9
         self.first_start = self.edge_after(self.release, 3)
-        self.shift = sines[0] * CONVERSION
+        self.shift = first * CONVERSION
         self.conversions = []
         start = self.first_start
         for index in sines:
@@ -134,8 +137,10 @@ class Schedule:
         return points
 
 
-# the first ten sine conversions; the last six, the dc inputs and the enable drop
-SEGMENTS = (("a", range(0, 10), False), ("b", range(10, SINE_SAMPLES), True))
+# name, index of the first conversion in one long run, sine conversions, whether the dc inputs
+# and the enable drop follow
+SEGMENTS = (("a", 0, range(0, 8), False), ("b", 8, range(8, SINE_SAMPLES), False),
+            ("c", SINE_SAMPLES, range(0), True))
 
 
 def write_deck(directory, schedule, delays, corner):
@@ -145,7 +150,6 @@ def write_deck(directory, schedule, delays, corner):
     differential = schedule.differential()
     positive = " ".join(f"{t:.4e} {vcm + v / 2:.6f}" for t, v in differential)
     negative = " ".join(f"{t:.4e} {vcm - v / 2:.6f}" for t, v in differential)
-    ramp = 200e-9
     enable = f"0 0 {schedule.release:.4e} 0 {schedule.release + 0.1e-9:.4e} {vdd}"
     if schedule.drop is not None:
         enable += (f" {schedule.drop:.4e} {vdd} {schedule.drop + 0.1e-9:.4e} 0 "
@@ -170,9 +174,9 @@ def write_deck(directory, schedule, delays, corner):
 .include kit_cells.spice
 
 * supplies, analog measured apart from the logic cells
-vdda vdd 0 pwl(0 0 {ramp:.4e} {vdd})
-vddl vddl 0 pwl(0 0 {ramp:.4e} {vdd})
-vrefs vref_source 0 pwl(0 0 {ramp:.4e} {vref})
+vdda vdd 0 pwl(0 0 {RAMP:.4e} {vdd})
+vddl vddl 0 pwl(0 0 {RAMP:.4e} {vdd})
+vrefs vref_source 0 pwl(0 0 {RAMP:.4e} {vref})
 xrref vref_source vref sky130_fd_pr__res_generic_po w=1 l=0.98
 
 * input through the source resistors
@@ -251,12 +255,14 @@ def segment_results(directory, schedule, vdd, vref):
 
     # analog energy over the sine conversions, supply and reference sources
     sines = [index for index in judged if schedule.conversions[index][0] == "sine"]
-    begin = schedule.first_start
-    end = begin + len(sines) * CONVERSION
-    window = (time >= begin) & (time <= end)
-    power = -(waves["v(vdd)"] * waves["i(vdda)"] + waves["v(vref_source)"] * waves["i(vrefs)"])
-    energy = np.trapezoid(power[window], time[window])
-    duration = time[window][-1] - time[window][0]
+    energy, duration = 0.0, 0.0
+    if sines:
+        begin = schedule.first_start
+        end = begin + len(sines) * CONVERSION
+        window = (time >= begin) & (time <= end)
+        power = -(waves["v(vdd)"] * waves["i(vdda)"] + waves["v(vref_source)"] * waves["i(vrefs)"])
+        energy = np.trapezoid(power[window], time[window])
+        duration = time[window][-1] - time[window][0]
 
     # top-plate step at the first trial (alpha) and movement in the last 0.5 ns before the
     # comparator edge of cycle 4
@@ -356,7 +362,7 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-s", "kairn_sar_cosim", "-o", str(directory / "kairn_sar_cosim"),
                     str(ROOT / "rtl/kairn_sar.sv"), str(ROOT / "bench/kairn_sar_cosim.sv")],
                    check=True)
-    segments = [(name, Schedule(sines, tail)) for name, sines, tail in SEGMENTS]
+    segments = [(name, Schedule(first, sines, tail)) for name, first, sines, tail in SEGMENTS]
     # each segment in a folder of its own, since the co-simulated logic writes codes.txt where it runs
     for name, schedule in segments:
         folder = directory / name
