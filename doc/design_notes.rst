@@ -308,6 +308,22 @@ Decision threshold on the extracted core
    at tt, 1356 and 971 Ω at ss_cold, 1087 and 1365 Ω at ss_hot and 669 and 779 Ω at ff_hot; the
    kick does not follow the difference of these alone (it is largest at ff_hot, where the
    difference is smaller than at ss_hot), so the edge rate of the kick, faster at ff, weighs in.
+   The weights 32 and 64 carry 224 of the 256 units, so their pull-ups were narrowed to move the
+   balance, each attempt judged by threshold runs at the four corners (no mismatch) on the
+   extracted core with the wider top-plate switches of 34a1fce, in scratch copies. Second attempt,
+   six 2.2 µm fingers (13.2 µm) for the unary pull-ups and six 2.0 µm fingers for weight 32:
+   0.099, 0.120, 0.145 and 0.216 LSB at tt, ss_cold, ss_hot and ff_hot, still over at ff_hot.
+   Third attempt, five fingers (11 µm and 10 µm): 0.201, 0.222, 0.169 and 0.189 LSB, now over at
+   tt and ss_cold, where code 2's end had moved past the row. Between the two, each end moved
+   close to linearly with the pull-up width, and the interpolation put the smallest worst case,
+   0.158 LSB, at 12.3 µm. Fourth attempt, six fingers of 2.05 µm (12.3 µm) for the unary pull-ups
+   and six of 1.87 µm (11.22 µm) for weight 32: 0.149, 0.170, 0.118 and 0.166 LSB, ends at +0.068
+   and +0.630 mV at tt, −0.278 and +0.713 mV at ss_cold, +0.386 and +0.486 mV at ss_hot, +0.704
+   and +0.359 mV at ff_hot. The dac bench read a smaller settling error at ss_hot with
+   the narrower pull-ups (0.0071 LSB against 0.025 LSB, single run), whose cause was not looked
+   into; kairn_cdac's own configuration passed. These are
+   the drawn sizes. The part common to both ends grew from 0.27 to 0.35 mV at tt with the
+   narrower pull-ups, so the drivers carry part of it too.
 
 Aperture delay on the extracted core
    The same CI run fitted an aperture delay of 1.603 ns at ss_cold, over the 1.5 ns bound of the

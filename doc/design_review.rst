@@ -193,6 +193,7 @@ part of the work that will cover it; those parts stand in the pending list.
        the pull-ups are drawn as fingers, and a systematic offset of 0.24 to 0.57 mV rides on both
        ends.
      - major
-     - Open. The row stands in the pending list with its figures and the attempts recorded in the
-       design notes (Decision threshold on the extracted core).
+     - The pull-ups of the weights 32 and 64, which carry 224 of the 256 units, are narrowed to
+       six fingers of 2.05 µm and 1.87 µm, sized on the extracted core after two attempts that
+       missed at one end of the corners (design notes, Decision threshold on the extracted core).
      - Built now: threshold bench at every corner and over eight mismatch samples.

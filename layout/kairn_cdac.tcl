@@ -387,10 +387,12 @@ proc driver {bit nf wf wdown} {
     tap vref $xvref $yG
 }
 
-# pull-up fingers and pull-down width for each weight; wup and wdown as in the schematic
+# pull-up fingers, finger width and pull-down width for each weight, as in the schematic; the
+# pull-ups of weights 32 and 64 are six narrower fingers, sized on the extracted core for the
+# comparator's kick (see kairn_cdac.spice)
 foreach {bit nf wf wdown} {
-    0 4 2.1 0.42  1 4 2.1 0.42  2 4 2.1 0.42  3 4 2.1 0.42  4 5 2.24 0.57  5 8 2.0 0.84
-    6 8 2.2 0.9  7 8 2.2 0.9  8 8 2.2 0.9  9 4 2.1 0.42
+    0 4 2.1 0.42  1 4 2.1 0.42  2 4 2.1 0.42  3 4 2.1 0.42  4 5 2.24 0.57  5 6 1.87 0.84
+    6 6 2.05 0.9  7 6 2.05 0.9  8 6 2.05 0.9  9 4 2.1 0.42
 } {
     driver $bit $nf $wf $wdown
 }

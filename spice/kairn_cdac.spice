@@ -46,12 +46,15 @@ xenn en enb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd
 * driver pairs
 * the comparator's clock edge draws about 29 fc of common-mode charge from each top plate; near full
 * scale one side's strips hang on pull-ups and the other's on pull-downs, so any difference of their
-* resistance turns that kick into a differential error. Each pair's pull-up and pull-down are of
-* equal resistance at tt, and both are wide enough that the lvt pull-ups' spread to ss_cold and
-* ff_hot (x1.55, x0.76) leaves under 0.1 lsb; at half these widths ff_hot read 0.3 lsb.
-* Resistance at tt: pull-ups 16.7 kohm um, pull-downs 0.85 kohm um. Pull-downs stay at minimum
-* length: at l=0.5 their channel charge pushed the small strips 0.1 v below ground at turn-off,
-* which added 15 mv across the bootstrap's segments at ff_hot.
+* drive turns that kick into a differential error. The lvt pull-ups see 0.9 v of gate drive from
+* vref and the pull-downs the full vdd, so the balance moves with the corner: the weights 32 and
+* 64 carry most of the charge, and their pull-ups are set on the extracted core so that the
+* threshold error at codes 253 and 2 is centred between ss_cold and ff_hot (threshold bench: 13.2 um
+* unary pull-ups read 0.216 lsb at ff_hot, 11 um read 0.222 lsb at ss_cold, 12.3 um 0.170 lsb
+* at worst; design notes, Decision threshold on the extracted core). The smaller weights keep
+* pull-ups of equal resistance to their pull-downs at tt (16.7 kohm um against 0.85 kohm um).
+* Pull-downs stay at minimum length: at l=0.5 their channel charge pushed the small strips 0.1 v
+* below ground at turn-off, which added 15 mv across the bootstrap's segments at ff_hot.
 * 1 to 4 ff per net: 2 kohm each way, the minimum pull-down
 xdrv0 ctl0 en enb d0 db0 vref vdd vss kairn_dacdrv1
 xdrv1 ctl1 en enb d1 db1 vref vdd vss kairn_dacdrv1
@@ -59,9 +62,9 @@ xdrv2 ctl2 en enb d2 db2 vref vdd vss kairn_dacdrv1
 xdrv3 ctl3 en enb d3 db3 vref vdd vss kairn_dacdrv1
 * 7.7 ff per net: 1.5 kohm each way
 xdrv4 ctl4 en enb d4 db4 vref vdd vss kairn_dacdrv16
-* 11.6 ff per net: 1.05 kohm each way
+* 11.6 ff per net: pull-up 1.5 kohm, pull-down 1.05 kohm at tt
 xdrv5 ctl5 en enb d5 db5 vref vdd vss kairn_dacdrv32
-* unary cells, 17.8 ff per net: 0.95 kohm each way
+* unary cells, 17.8 ff per net: pull-up 1.35 kohm, pull-down 0.95 kohm at tt
 xdrv6 ctl6 en enb d6 db6 vref vdd vss kairn_dacdrv64
 xdrv7 ctl7 en enb d7 db7 vref vdd vss kairn_dacdrv64
 xdrv8 ctl8 en enb d8 db8 vref vdd vss kairn_dacdrv64

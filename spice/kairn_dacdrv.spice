@@ -27,9 +27,10 @@ xinvn2 updb downd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 .ends
 
 * outputs
-* lvt pull-ups from vref, sized per weight to match the pull-down at tt (see kairn_cdac); the nwell
-* stays on vdd because d follows the input up to 1.35 v during track
-* pull-downs see the full vdd drive, sized per weight to the pull-up's resistance
+* lvt pull-ups from vref; the nwell stays on vdd because d follows the input up to 1.35 v during
+* track. Weights 1 to 16 match the pull-down's resistance at tt; weights 32 and 64 are narrower,
+* set on the extracted core against the comparator's kick (see kairn_cdac)
+* pull-downs see the full vdd drive, sized per weight
 
 * weights 1 to 8 and the termination unit
 .subckt kairn_dacdrv1 ctl en enb d db vref vdd vss
@@ -52,8 +53,8 @@ xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1
 * weight 32
 .subckt kairn_dacdrv32 ctl en enb d db vref vdd vss
 xsel ctl en enb upd updb downd downdb vdd vss kairn_dacsel
-xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=11.22 l=0.35 ad=3.254 as=3.254 pd=23.02 ps=23.02
+xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=11.22 l=0.35 ad=3.254 as=3.254 pd=23.02 ps=23.02
 xdownd d downd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
@@ -61,8 +62,8 @@ xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 * unary cells
 .subckt kairn_dacdrv64 ctl en enb d db vref vdd vss
 xsel ctl en enb upd updb downd downdb vdd vss kairn_dacsel
-xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=0.35 ad=5.104 as=5.104 pd=35.78 ps=35.78
-xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=0.35 ad=5.104 as=5.104 pd=35.78 ps=35.78
+xupd d upd vref vdd sky130_fd_pr__pfet_01v8_lvt w=12.3 l=0.35 ad=3.567 as=3.567 pd=25.18 ps=25.18
+xupdb db updb vref vdd sky130_fd_pr__pfet_01v8_lvt w=12.3 l=0.35 ad=3.567 as=3.567 pd=25.18 ps=25.18
 xdownd d downd vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xdowndb db downdb vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 .ends
