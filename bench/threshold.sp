@@ -77,10 +77,11 @@ xcore vinp vinn track cmpclk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp vr
 set num_threads=1
 let vmid = vddcs/2
 * offsets of the differential input from the trial level, volts; frame a keeps its last bit (cmp
-* high) above the level, frame b drops it (cmp low) below -level. 24 mV either side brackets a
-* threshold error of about 3 LSB, room for the comparator's offset under mismatch
-let offlo = -0.024
-let offhi = 0.024
+* high) above the level, frame b drops it (cmp low) below -level. 64 mV either side is 38 mV at the
+* top plates with alpha near 0.6, room for a comparator offset up to the comparator_offset row's
+* 35 mV under mismatch; 24 mV left two of eight mismatch samples outside the search
+let offlo = -0.064
+let offhi = 0.064
 let loa = offlo
 let hia = offhi
 let lob = offlo
@@ -92,9 +93,9 @@ let rlob = 0
 let rhib = 0
 let lsbtop = 0
 let bracket = 1
-* two runs at the bracket ends, then seven halvings: 48 mV / 128, about 0.4 mV of input
+* two runs at the bracket ends, then nine halvings: 128 mV / 512, 0.25 mV of input
 let n = 0
-while n le 8
+while n le 10
   if n eq 0
     let ta0 = level + loa
     let tb0 = level + lob
@@ -168,7 +169,7 @@ if errb gt erra
 end
 * a bracket that does not hold leaves the threshold outside the search: report it as unmeasured
 if bracket eq 0
-  echo "threshold: the last decision did not flip inside +-24 mV of input"
+  echo "threshold: the last decision did not flip inside +-64 mV of input"
   let threshold_error_lsb = 99
 end
 * the comparator's offset moves both ends alike, the kick's differential error moves them apart

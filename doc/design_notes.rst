@@ -324,6 +324,15 @@ Decision threshold on the extracted core
    into; kairn_cdac's own configuration passed. These are
    the drawn sizes. The part common to both ends grew from 0.27 to 0.35 mV at tt with the
    narrower pull-ups, so the drivers carry part of it too.
+   The clean-clone CI run of 181a4a6 met comparator_threshold at every corner (0.149, 0.170,
+   0.118 and 0.166 LSB) but failed comparator_threshold_mismatch: two of the eight samples printed
+   99, the bench's mark for a search that did not bracket the flip. Their offsets were about
+   +13.5 mV and −15 mV at the top plates, while the bench searched ±24 mV of input, only about
+   ±14 mV at the top plates with α near 0.6, against the 35 mV that the comparator_offset row
+   allows at the pins. Fewer pull-up fingers had renumbered the devices, so each sample drew other
+   mismatch for the comparator than in the run before. The search now spans ±64 mV of input (about
+   38 mV at the top plates) and halves nine times instead of seven, so its last step is 0.25 mV of
+   input against 0.375 mV, at two more transient runs a sample.
 
 Aperture delay on the extracted core
    The same CI run fitted an aperture delay of 1.603 ns at ss_cold, over the 1.5 ns bound of the
