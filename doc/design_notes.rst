@@ -265,8 +265,11 @@ Bench run time on the extracted core
    inputs with the enable drop), and the supplies ramp over 50 ns with enable released 52 ns
    later, where the single deck had ramped over 200 ns and released at 302 ns: nothing in the
    bench reads the ramp, and the logic's reset test is the logic bench's. At tt this gave the
-   same 20 codes again in 401 s. The drawn blocks' own configurations, which take seconds, now
+   same 20 codes again in 401 s. The drawn blocks' own configurations, up to 4 minutes on one core, now
    run beside the converter's in `make signoff` instead of after it.
+   The clean-clone CI run of 181a4a6 took 1511 s, 1376 s of it in the spec check. The threshold
+   bench's wider search (below) adds two transient runs to each of its twelve runs; the CI run of
+   ed09b7f took 1811 s, with a `make crossings` run on one core beside it for 18 minutes.
 
 Systematic offset of the drawn comparator
    With the drawn comparator in the extracted core, the threshold bench read 0.559 LSB at tt
@@ -333,6 +336,9 @@ Decision threshold on the extracted core
    mismatch for the comparator than in the run before. The search now spans ±64 mV of input (about
    38 mV at the top plates) and halves nine times instead of seven, so its last step is 0.25 mV of
    input against 0.375 mV, at two more transient runs a sample.
+   The clean-clone CI run of ed09b7f then read comparator_threshold at 0.158, 0.179, 0.109 and
+   0.157 LSB at tt, ss_cold, ss_hot and ff_hot, and comparator_threshold_mismatch from 0.049 to
+   0.120 LSB over the eight samples.
 
 Aperture delay on the extracted core
    The same CI run fitted an aperture delay of 1.603 ns at ss_cold, over the 1.5 ns bound of the

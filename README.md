@@ -31,13 +31,14 @@ SR latch compares the top plates once per bit, and a synchronous SystemVerilog c
 ## Results
 
 The specification's table as `signoff run signoff/kairn.toml` printed it in the `.ci/run` of
-commit edfb308 on a clean clone with an empty HOME (2026-12-24, 3683 s on 8 cores, of which 3277 s
-in the spec check). Every row that runs on transistors was simulated on the extraction of the
-three drawn blocks, with the kit cells from the kit's layout. Its verdict was SIGNOFF FAIL: the
-two rows that miss, comparator_threshold at ss_hot and ff_hot and aperture_delay at ss_cold, were
-not yet in `signoff/pending`, where they now stand with their reasons beside the rows not built
-yet. The three planted faults were caught, and the three blocks' own configurations ended with
-SIGNOFF PASS.
+commit ed09b7f on a clean clone with an empty HOME (2026-12-25, 1811 s on 8 cores, of which 1646 s
+in the spec check; a `make crossings` run shared the machine for the first 18 minutes). Every row
+that runs on transistors was simulated on the extraction of the three drawn blocks, with the kit
+cells from the kit's layout. Its verdict was SIGNOFF OPEN: every row that fails, and the goal on total
+power, belong to the behavioural model or the routed logic, which are not built yet and stand in
+`signoff/pending` with their reasons. The three planted faults were caught, and the three blocks' own
+configurations ended with SIGNOFF PASS. The dc input at -0.88 V read code 3 at tt and ss_cold,
+one code from 2, which the row allows; that input lies 0.16 LSB from the 2/3 transition.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,14 +46,14 @@ SIGNOFF PASS.
 | ENOB stretch goal, model | at least 7.5 |  | bit |  |  |  | not measured (stretch) |
 | largest \|DNL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 |  | LSB |  |  |  | not measured |
 | largest \|INL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 |  | LSB |  |  |  | not measured |
-| full-scale input step sampled within the 25 ns track window, error at the sampling instant | at most 0.5 | 0.1591 | LSB | ss_hot | 0.12892 | 0.1591 | met |
-| sampling-network SFDR, 4.9 MHz sine at -0.5 dBFS, worst corner | at least 58 | 83.17 | dB | ss_hot | 83.17 | 88.17 | met |
-| sampling-network SFDR over fixed-seed mismatch samples, typical corner | at least 58 | 86.75 | dB | tt sample 2 | 86.75 | 88.04 | met |
+| full-scale input step sampled within the 25 ns track window, error at the sampling instant | at most 0.5 | 0.17494 | LSB | ss_hot | 0.14526 | 0.17494 | met |
+| sampling-network SFDR, 4.9 MHz sine at -0.5 dBFS, worst corner | at least 58 | 81.47 | dB | ss_cold | 81.47 | 87.09 | met |
+| sampling-network SFDR over fixed-seed mismatch samples, typical corner | at least 58 | 85.25 | dB | tt sample 8 | 85.25 | 88.44 | met |
 | comparator decision for a 7 mV differential input, from its clock edge | at most 2 | 1.795 | ns | ss_cold | 1.6544 | 1.795 | met |
-| analog power at 10 MS/s from transistor simulation, supply and reference | at most 300 | 81.177 | uW | tt | 81.177 | 81.177 | met |
+| analog power at 10 MS/s from transistor simulation, supply and reference | at most 300 | 79.531 | uW | tt | 79.531 | 79.531 | met |
 | logic power at 10 MS/s from the routed flow's report | at most 300 |  | uW |  |  |  | not measured |
-| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, typical corner | at most 1.5 | 0.5325 | LSB | tt | 0.5325 | 0.5325 | met |
-| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, every corner | at most 1.5 | 0.7462 | LSB | ff_hot | 0.5325 | 0.7462 | met |
+| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, typical corner | at most 1.5 | 0.5222 | LSB | tt | 0.5222 | 0.5222 | met |
+| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, every corner | at most 1.5 | 0.7351 | LSB | ff_hot | 0.5222 | 0.7351 | met |
 | model against transistors on every code of a short sine conversion, every corner | at most 1 |  | LSB |  |  |  | not measured |
 | largest difference between the layout script's strip capacitances and extraction | at most 10 | 1.555 | % | tt | 1.555 | 1.555 | met |
 | self-checking logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -62,14 +63,14 @@ SIGNOFF PASS.
 | routed logic, worst hold slack at the slow corner | at least 0 |  | ns |  |  |  | not measured |
 | routed logic, worst setup slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
 | routed logic, worst hold slack at the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| largest \|Vds\|, \|Vgs\|, \|Vgd\| or \|Vbs\| of any bootstrap device, step and rail inputs; the device models hold to 1.95 V | at most 1.95 | 1.9386 | V | ff_hot | 1.7667 | 1.9386 | met |
+| largest \|Vds\|, \|Vgs\|, \|Vgd\| or \|Vbs\| of any bootstrap device, step and rail inputs; the device models hold to 1.95 V | at most 1.95 | 1.9389 | V | ff_hot | 1.7667 | 1.9389 | met |
 | latch output at the end of the reset half, distance from its rail as a share of vdd, both input signs | at most 10 | 0.0070632 | % | ff_hot | 3.1141e-07 | 0.0070632 | met |
-| top-plate error at the comparator clock edge after track release and after the worst unary step, ctl late by the slow budget | at most 0.1 | 0.025132 | LSB | ss_hot | 0.0012516 | 0.025132 | met |
-| decision threshold in the last trial of codes 253 and 2 through the whole core, top-plate LSB; the comparator's common-mode kick meets unequal bottom-plate drive there | at most 0.2 | 0.38182 | LSB | ff_hot | 0.071743 | 0.38182 | missed |
-| differential part of the decision threshold at codes 253 and 2 over fixed-seed mismatch samples, top-plate LSB; the offset, common to both ends, is left to comparator_offset | at most 0.2 | 0.089033 | LSB | tt sample 5 | 0.035665 | 0.089033 | met |
-| comparator offset at its pins, mean and 3 sigma over fixed-seed mismatch samples; the -0.5 dBFS sine leaves 50 mV of the +-0.9 V range, 35 mV at the pins with alpha at its 0.70 floor | at most 35 | 23.064 | mV | tt, 3sigma of 16 samples | -23.298 | 23.064 | met |
-| dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 0 | LSB | tt | 0 | 0 | met |
-| effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 1.603 | ns | ss_cold | 0.401 | 1.603 | missed |
+| top-plate error at the comparator clock edge after track release and after the worst unary step, ctl late by the slow budget | at most 0.1 | 0.0070963 | LSB | ss_hot | 0.0003553 | 0.0070963 | met |
+| decision threshold in the last trial of codes 253 and 2 through the whole core, top-plate LSB; the comparator's common-mode kick meets unequal bottom-plate drive there | at most 0.2 | 0.17922 | LSB | ss_cold | 0.10868 | 0.17922 | met |
+| differential part of the decision threshold at codes 253 and 2 over fixed-seed mismatch samples, top-plate LSB; the offset, common to both ends, is left to comparator_offset | at most 0.2 | 0.11969 | LSB | tt sample 6 | 0.04887 | 0.11969 | met |
+| comparator offset at its pins, mean and 3 sigma over fixed-seed mismatch samples; the -0.5 dBFS sine leaves 50 mV of the +-0.9 V range, 35 mV at the pins with alpha at its 0.70 floor | at most 35 | 23.324 | mV | tt, 3sigma of 16 samples | -23.784 | 23.324 | met |
+| dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 1 | LSB | tt | 0 | 1 | met |
+| effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.394 | ns | ff_hot | 0.394 | 0.975 | met |
 
 ## Layout
 
@@ -90,8 +91,7 @@ twice in the core) and kairn_comparator. The core's top level and the logic are 
 | kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
 
 The areas are the CELL.area_um2 figures that `signoff run` printed on each block's configuration
-when its layout was last changed; the clean-clone `.ci/run` of commit edfb308 runs the same
-configurations.
+in the clean-clone `.ci/run` of commit ed09b7f.
 
 ## Use
 
