@@ -238,7 +238,7 @@ Bench run time on the extracted core
    nothing, since the step is set by the clock edges. It now uses ngspice's KLU solver, which ran
    the dac bench in 63 s against 112 s; its first two codes at tt (245 and 172) equal those of the
    default solver, and no longer run was compared before the clean-clone CI run. The bench's time
-   limit was raised from 40 to 90 minutes.
+   limit was raised from 40 to 90 minutes (60 minutes since the split below).
    The clean-clone CI run of edfb308 still took 3683 s, 3277 s of it in the converter's spec
    check, against the 30 minutes that CI may take on 8 cores. Single-bench runs at tt on this
    machine (scratch copies of 3ce1d9c, several at once) gave the shares: the sampling bench about
