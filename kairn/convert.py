@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -171,7 +170,7 @@ def write_deck(directory, schedule, delays, corner):
 .include {Path(os.environ['SIGNOFF_HEADER']).resolve()}
 .include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}
 .include {ROOT}/spice/kairn_core.spice
-.include kit_cells.spice
+.include {directory.parent / 'kit_cells.spice'}
 
 * supplies, analog measured apart from the logic cells
 vdda vdd 0 pwl(0 0 {RAMP:.4e} {vdd})
@@ -194,7 +193,7 @@ xben enable_source 0 0 vddl vddl enable sky130_fd_sc_hd__buf_2
 * logic rtl, outputs delayed by the liberty corner into kit buffers
 aclk [clk enable decision] [d_clk d_enable d_decision] to_digital
 asar [d_clk d_enable d_decision] [{outputs} d_valid {code_bits}] sar
-.model sar d_cosim simulation="ivlng" sim_args=["kairn_sar_cosim"] delay=1e-12
+.model sar d_cosim simulation="ivlng" sim_args=["{directory.parent / 'kairn_sar_cosim'}"] delay=1e-12
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
 {models}
@@ -206,10 +205,9 @@ xdecision clk cmp reset_n 0 0 vddl vddl decision sky130_fd_sc_hd__dfrtp_1
 xcore vinp vinn track cmp_clk {ctl} cmp vref vdd 0 kairn_core
 
 .save {SAVED}
-* KLU for the extracted core's matrix; reltol 1e-3 here against the project's 1e-4: at tt every
-* code and the top-plate difference before every comparator edge agreed with 1e-4 (design notes,
-* Bench run time on the extracted core)
-.options method=gear klu reltol=1e-3
+* reltol 1e-3 here against the project's 1e-4: at tt every code and the top-plate difference
+* before every comparator edge agreed with 1e-4 (design notes, Bench run time on the extracted core)
+.options method=gear reltol=1e-3
 .tran 0.1n {schedule.stop:.4e}
 .control
 set num_threads=1
@@ -349,7 +347,7 @@ def analyse(directory, segments, vdd, vref):
 
 
 def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
+    directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
     corner = {
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "vref": float(os.environ["SIGNOFF_VREF"]),
@@ -363,12 +361,12 @@ def main():
                     str(ROOT / "rtl/kairn_sar.sv"), str(ROOT / "bench/kairn_sar_cosim.sv")],
                    check=True)
     segments = [(name, Schedule(first, sines, tail)) for name, first, sines, tail in SEGMENTS]
-    # each segment in a folder of its own, since the co-simulated logic writes codes.txt where it runs
+    kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")
+    # each segment in a folder of its own, since the co-simulated logic writes codes.txt where it
+    # runs; the kit cells and the logic's image are shared from the bench's folder
     for name, schedule in segments:
         folder = directory / name
         folder.mkdir(exist_ok=True)
-        shutil.copy(directory / "kairn_sar_cosim", folder / "kairn_sar_cosim")
-        kit_subcircuits(KIT_CELLS, folder / "kit_cells.spice")
         write_deck(folder, schedule, delays, corner)
     # one single-threaded ngspice process a segment, side by side
     running = []
