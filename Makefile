@@ -23,13 +23,18 @@ logic: $(BUILD)/tb_kairn_sar.vvp $(BUILD)/tb_kairn_reset.vvp
 	vvp -n $(BUILD)/tb_kairn_sar.vvp
 	vvp -n $(BUILD)/tb_kairn_reset.vvp
 
-strips:
+# the strip script rewrites the committed spice/kairn_strips.spice too, to the same content
+STRIPS := build/kairn_strips.gds build/kairn_strips.txt spice/kairn_strips.spice
+
+strips: $(STRIPS)
+
+$(STRIPS) &: layout/kairn_strips.py
 	$(PYTHON) layout/kairn_strips.py
 
 # each cell is drawn in a folder of its own, since the device generators' cells carry hashed names
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/kairn_cdac.gds: strips
+build/gds/kairn_cdac.gds: $(STRIPS)
 build/gds/kairn_cdac.gds build/gds/kairn_bootstrap.gds build/gds/kairn_comparator.gds: layout/kairn_draw.tcl
 
 build/gds/%.gds: layout/%.tcl spice/%.spice
