@@ -13,10 +13,7 @@ proc fet {name kind w l x y side} {
         set device sky130_fd_pr__pfet_01v8
         set layers pdiff,pdiffc,pfet
     }
-    lassign [generate $name $device $w $l $side $layers] fx1 fy1 fx2 fy2
-    set centre [expr {($fx1 + $fx2) / 2}]
-    if {$side eq "up"} { set edge $fy1 } else { set edge $fy2 }
-    shift $name [expr {[u $x] - $centre}] [expr {[u $y] - $edge}]
+    device $name $device $w $l $side $layers $x $y [expr {$side eq "up" ? "low" : "high"}]
 
     set pitch [expr {$l / 2.0 + 0.145}]
     if {$side eq "up"} {
@@ -29,38 +26,9 @@ proc fet {name kind w l x y side} {
     dict set terminal $name.g [list $x $pad]
 }
 
-# substrate and well taps, 0.6 um high on the same side of y as the devices
-proc tap {name kind x y side} {
-    global terminal
-    if {$side eq "up"} { set y0 $y } else { set y0 [expr {$y - 0.6}] }
-    if {$kind eq "p"} {
-        rect psd [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] [expr {$y0 + 0.6}]
-        rect psc [expr {$x - 0.085}] [expr {$y0 + 0.13}] [expr {$x + 0.085}] [expr {$y0 + 0.47}]
-    } else {
-        rect nsd [expr {$x - 0.25}] $y0 [expr {$x + 0.25}] [expr {$y0 + 0.6}]
-        rect nsc [expr {$x - 0.085}] [expr {$y0 + 0.13}] [expr {$x + 0.085}] [expr {$y0 + 0.47}]
-    }
-    rect li [expr {$x - 0.085}] [expr {$y0 + 0.05}] [expr {$x + 0.085}] [expr {$y0 + 0.55}]
-    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.215}] [expr {$x + 0.085}] [expr {$y0 + 0.385}]
-    rect m1 [expr {$x - 0.115}] [expr {$y0 + 0.15}] [expr {$x + 0.115}] [expr {$y0 + 0.45}]
-    dict set terminal $name.t [list $x [expr {$y0 + 0.3}]]
-}
-
 # wires
 # a terminal reaches its track with a metal1 stub; tracks are metal2 and run along x,
 # columns are metal3 or metal4 and run along y
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.225}] [expr {$y - 0.14}] [expr {$x + 0.225}] [expr {$y + 0.14}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-proc via3 {x y {pad 0.36}} {
-    rect m3 [expr {$x - $pad}] [expr {$y - 0.17}] [expr {$x + $pad}] [expr {$y + 0.17}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
 proc stub {name y} {
     global terminal
     lassign [dict get $terminal $name] x from
@@ -75,15 +43,14 @@ proc track {y names {columns {}} {net ""}} {
     set xs $columns
     foreach name $names { lappend xs [stub $name $y] }
     foreach x $columns {
-        via2 $x $y
-        if {$x in $upper} { via3 $x $y }
+        via via2 $x $y m2 0.45 0.28 m3 0.34 0.34
+        if {$x in $upper} { via via3 $x $y m3 0.72 0.34 m4 0.34 0.34 }
     }
     set xs [lsort -real $xs]
     rect m2 [expr {[lindex $xs 0] - 0.23}] [expr {$y - 0.14}] [expr {[lindex $xs end] + 0.23}] [expr {$y + 0.14}]
     # inner nets carry labels, since the run of a layout fault names nets by label alone
     if {$net ne ""} {
-        box [u [lindex $xs 0]] [u $y] [u [lindex $xs 0]] [u $y]
-        label $net c m2
+        mark $net m2 [lindex $xs 0] $y [lindex $xs 0] $y
     }
 }
 
@@ -112,8 +79,8 @@ foreach {name w x} {
 } {
     fet $name n $w 0.15 $x $row1 up
 }
-tap tapn1 p 2.1 $row1 up
-tap tapn2 p 15.1 $row1 up
+dict set terminal tapn1.t [tap p 2.1 $row1 up]
+dict set terminal tapn2.t [tap p 15.1 $row1 up]
 
 # phase logic pmos over their nmos, gates down
 # xmhold and xmboost are drawn as two 1.68 um halves in parallel to keep the row low
@@ -124,15 +91,15 @@ foreach {name w x} {
 } {
     fet $name p $w 0.15 $x $row2 down
 }
-tap tapp1 n 2.1 $row2 down
-tap tapp2 n 17.1 $row2 down
+dict set terminal tapp1.t [tap n 2.1 $row2 down]
+dict set terminal tapp2.t [tap n 17.1 $row2 down]
 rect nwell 1.67 4.5 17.53 7.05
 
 # boost pmos and recharge, well on top
 foreach {name w x} {xmboost 1.68 19.4 xmboost_b 1.68 20.5 xmcharge 0.84 21.6} {
     fet $name p $w 0.15 $x $row2 down
 }
-tap taptop n 22.5 $row2 down
+dict set terminal taptop.t [tap n 22.5 $row2 down]
 rect nwell 18.85 4.5 22.93 7.05
 
 # edge-rate loads and the boost core, gates up
@@ -146,8 +113,8 @@ foreach {name w l x} {
 }
 # the cascode's gate contact faces vdd below, its strips the gate and middle tracks above
 fet xmcascode n 1.75 0.15 19.8 [expr {$row3 + 1.75}] down
-tap tapn3 p 15.6 $row3 up
-tap tapn4 p 23.7 $row3 up
+dict set terminal tapn3.t [tap p 15.6 $row3 up]
+dict set terminal tapn4.t [tap p 23.7 $row3 up]
 
 # switch segments along the top edge, gates down
 set x 3.0
@@ -155,32 +122,15 @@ foreach {name w} {xms0 0.42 xms1 0.42 xms2 0.42 xms3 0.42 xms4 0.42 xms5 0.5 xms
     fet $name n $w 0.15 $x $row4 down
     set x [expr {$x + 1.0}]
 }
-tap tapn5 p 2.1 $row4 down
-tap tapn6 p 12.9 $row4 down
+dict set terminal tapn5.t [tap p 2.1 $row4 down]
+dict set terminal tapn6.t [tap p 12.9 $row4 down]
 
 # track resistor, upright at the left edge
-box 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-dict set p l 8
-dict set p guard 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrtrack {*}$p
-select cell xrtrack
-lassign [box values] x1 y1 x2 y2
-shift xrtrack [expr {[u 0.75] - ($x1 + $x2) / 2}] [expr {[u 8.0] - ($y1 + $y2) / 2}]
+place xrtrack sky130_fd_pr__res_high_po_0p35 0.75 8.0 centre centre l 8 guard 0
 
 # capacitors, placed by their lower left corner
-proc mim {name w l x y} {
-    box 0 0 0 0
-    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set p w $w
-    dict set p l $l
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
-    select cell $name
-    lassign [box values] x1 y1
-    shift $name [expr {[u $x] - $x1}] [expr {[u $y] - $y1}]
-}
-mim xcboost 8 8 13.0 14.3
-mim xcapvin 3 3 2.0 15.0
+place xcboost sky130_fd_pr__cap_mim_m3_1 13.0 14.3 low low w 8 l 8
+place xcapvin sky130_fd_pr__cap_mim_m3_1 2.0 15.0 low low w 3 l 3
 
 # row 1 sources and drains
 track 0.3 {tapn1.t tapn2.t xmn1.a xmn2.a xmn3.a xmn4.a xmn5.a xmn6.a xmnr2.b xmnl1.a xmnl2.b xmpull.a} {2.4}
@@ -260,9 +210,9 @@ column 2.4 18.2 20.0
 
 # top plates: bottom reaches the boost capacitor and vin the input capacitor through metal4
 # metal3 keeps 1.2 um from a capacitor's bottom plate, so both drop to metal3 well outside it
-via3 20.3 12.6 0.17
+via via3 20.3 12.6 m3 0.34 0.34 m4 0.34 0.34
 rect m4 20.13 12.43 20.47 15.0
-via3 11.6 14.5 0.17
+via via3 11.6 14.5 m3 0.34 0.34 m4 0.34 0.34
 rect m4 4.5 14.33 11.77 14.67
 rect m4 4.5 14.33 4.84 15.6
 
@@ -277,8 +227,7 @@ track 22.35 $names {11.6}
 foreach i {0 1 2 3 4 5 6 7 8 9} {
     lassign [dict get $terminal xms$i.b] x y
     rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] 22.75
-    box [u [expr {$x - 0.115}]] [u 22.5] [u [expr {$x + 0.115}]] [u 22.75]
-    label out$i c m1
+    mark out$i m1 [expr {$x - 0.115}] 22.5 [expr {$x + 0.115}] 22.75
 }
 
 # inner end of the track resistor
@@ -287,14 +236,10 @@ via1 $x $y
 rect m2 [expr {$x - 0.23}] [expr {$y - 0.14}] 3.2 [expr {$y + 0.14}]
 
 # ports
-box [u 0.63] [u 12.5] [u 0.87] [u 13.5]
-label track c m1
-box [u 2.5] [u 22.21] [u 3.0] [u 22.49]
-label vin c m2
-box [u 2.5] [u 7.41] [u 3.0] [u 7.69]
-label vdd c m2
-box [u 2.5] [u 0.16] [u 3.0] [u 0.44]
-label vss c m2
+mark track m1 0.63 12.5 0.87 13.5
+mark vin m2 2.5 22.21 3.0 22.49
+mark vdd m2 2.5 7.41 3.0 7.69
+mark vss m2 2.5 0.16 3.0 0.44
 port makeall
 
 save kairn_bootstrap

@@ -1,21 +1,7 @@
 source [file join [file dirname [info script]] kairn_draw.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-cellname create kairn_cdac
-load kairn_cdac
-set top kairn_cdac
-box 0 0 0 0
-
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc mark {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
+begin kairn_cdac
 
 # strip geometry from the layout script
 set strips {}
@@ -43,9 +29,7 @@ foreach item $tabs {
     lassign $item side net x y0 y1 grow
     if {$grow < 0} { set p0 [expr {$y1 - 0.33}]; set p1 $y1 } else { set p0 $y0; set p1 [expr {$y0 + 0.33}] }
     if {$side eq "p"} { set x0 [expr {$x - 0.33}]; set x1 $x } else { set x0 $x; set x1 [expr {$x + 0.33}] }
-    rect m4 $x0 $p0 $x1 $p1
-    rect via3 [expr {$x0 + 0.005}] [expr {$p0 + 0.005}] [expr {$x1 - 0.005}] [expr {$p1 - 0.005}]
-    rect m3 $x0 [expr {$p0 - 0.03}] $x1 [expr {$p1 + 0.03}]
+    via via3 [expr {($x0 + $x1) / 2}] [expr {($p0 + $p1) / 2}] m4 0.33 0.33 m3 0.33 0.39
     dict lappend pads $side,$net [list $x0 $x1 [expr {$p0 - 0.03}] [expr {$p1 + 0.03}]]
 }
 
@@ -64,11 +48,6 @@ dict for {key list} $pads {
 
 # lines across the driver column on met4, each continuing an own row's stub: d from the p array to
 # the n array's c' tab, db from the n array to the p array's c' tab
-proc via3 {x0 y0 x1 y1} {
-    rect m4 $x0 $y0 $x1 $y1
-    rect via3 [expr {$x0 + 0.005}] [expr {$y0 + 0.005}] [expr {$x1 - 0.005}] [expr {$y1 - 0.005}]
-    rect m3 $x0 [expr {$y0 - 0.03}] $x1 [expr {$y1 + 0.03}]
-}
 set lines {}
 foreach bit {0 1 2 3 4 5 6 7 8 9} {
     set own [lsort -real -index 3 [lmap item $tabs {expr {[lindex $item 1] eq "d$bit" && [lindex $item 0] eq "p" ? $item : [continue]}}]]
@@ -81,15 +60,15 @@ foreach bit {0 1 2 3 4 5 6 7 8 9} {
     lassign [lindex [dict get $pads n,d$bit] 0] qxa qxb qya qyb
     rect m4 $pxb $yd0 $qxb $yd1
     set v0 [expr {$dgrow < 0 ? $yd1 - 0.33 : $yd0}]
-    via3 $qxa $v0 $qxb [expr {$v0 + 0.33}]
+    via via3 [expr {($qxa + $qxb) / 2}] [expr {$v0 + 0.165}] m4 0.33 0.33 m3 0.33 0.39
     rect m3 $qxa $v0 $qxb $qyb
     rect m4 $oxa $ydb0 $nxa $ydb1
     set v0 [expr {$dbgrow < 0 ? $ydb1 - 0.33 : $ydb0}]
-    via3 $oxa $v0 $oxb [expr {$v0 + 0.33}]
+    via via3 [expr {($oxa + $oxb) / 2}] [expr {$v0 + 0.165}] m4 0.33 0.33 m3 0.33 0.39
     rect m3 $oxa $v0 $oxb $oyb
     dict set lines $bit [list $yd0 $yd1 $dgrow $ydb0 $ydb1 $dbgrow]
-    mark d$bit m3 $pxa $pya $pxb [expr {$pya + 0.3}]
-    mark db$bit m3 $nxa $nya $nxb [expr {$nya + 0.3}]
+    pin d$bit m3 $pxa $pya $pxb [expr {$pya + 0.3}]
+    pin db$bit m3 $nxa $nya $nxb [expr {$nya + 0.3}]
 }
 
 # shields and top plates
@@ -101,7 +80,7 @@ foreach item $strips {
 set shields [lmap item $strips {expr {[lindex $item 0] eq "met1" ? [lrange $item 2 end] : [continue]}}]
 lassign [lindex $shields 0] ax0 ay0 ax1 ay1
 lassign [lindex $shields 1] bx0 by0 bx1 by1
-mark vss m1 $ax0 $ay0 [expr {$ax0 + 0.4}] [expr {$ay0 + 0.4}]
+pin vss m1 $ax0 $ay0 [expr {$ax0 + 0.4}] [expr {$ay0 + 0.4}]
 # the shields join the ground rail under slab 0
 rect m1 [expr {$ax1 - 0.2}] -0.24 [expr {$bx0 + 0.2}] 0.24
 foreach item $strips {
@@ -110,14 +89,13 @@ foreach item $strips {
     if {$net eq "topn" && $y0 < -1} { set topn_route $item }
 }
 lassign $topp_route layer net x0 y0 x1 y1
-mark topp m4 [expr {$x1 - 0.3}] $y0 $x1 $y1
+pin topp m4 [expr {$x1 - 0.3}] $y0 $x1 $y1
 lassign $topn_route layer net x0 y0 x1 y1
-mark topn m4 $x0 $y0 [expr {$x0 + 0.3}] $y1
+pin topn m4 $x0 $y0 [expr {$x0 + 0.3}] $y1
 
 # driver column
 # ten driver slabs stacked over the column, every other one mirrored so that neighbours share a
 # rail; the slab below slab 0 holds the switch gate driver and the enable delay
-snap internal
 set slab 6.1
 set colx [lindex $column 0]
 
@@ -149,15 +127,11 @@ proc m2v {x y0 y1} { lrect m2 [expr {$x - 0.16}] [expr {min($y0, $y1)}] [expr {$
 proc m3v {x y0 y1} { lrect m3 [expr {$x - 0.17}] [expr {min($y0, $y1) - 0.2}] [expr {$x + 0.17}] [expr {max($y0, $y1) + 0.2}] }
 
 proc v1 {x y} {
-    lrect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    lrect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    lrect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    via via1 [fx $x] [fy $y] m1 0.26 0.32 m2 0.32 0.32
 }
 
 proc v2 {x y} {
-    lrect m2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
-    lrect m3 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
-    lrect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    via via2 [fx $x] [fy $y] m2 0.37 0.32 m3 0.34 0.4
 }
 
 proc v12 {x y} {
@@ -167,17 +141,16 @@ proc v12 {x y} {
 
 # a device with its diffusion centred on x and its lower edge at y, gate contacts on the given side,
 # all in the frame's own coordinates
-proc device {name type w l x y side {nf 1}} {
+proc fet {name type w l x y side {nf 1}} {
     global frame
     set flip [lindex $frame 2]
     set up [expr {($side eq "up") != $flip}]
     set layers [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]
-    lassign [generate $name $type $w $l [expr {$up ? "up" : "down"}] $layers nf $nf] ax0 ay0 ax1 ay1
     set bottom [expr {$flip ? [fy [expr {$y + $w}]] : [fy $y]}]
-    shift $name [expr {int(round([fx $x] * 200)) - ($ax0 + $ax1) / 2}] [expr {int(round($bottom * 200)) - $ay0}]
+    device $name $type $w $l [expr {$up ? "up" : "down"}] $layers [fx $x] $bottom low nf $nf
 }
 
-# strip and gate positions of a device drawn by device
+# strip and gate positions of a device drawn by fet
 proc strips {x l nf} {
     set width [expr {$nf * $l + ($nf + 1) * 0.29}]
     set list {}
@@ -213,11 +186,8 @@ set yp 3.3
 
 proc rails {} {
     global slab
-    foreach {y diff contact} [list 0 psd psc $slab nsd nsc] {
-        lrect $diff 0.5 [expr {$y - 0.2}] 19.3 [expr {$y + 0.2}]
-        lrect $contact 0.75 [expr {$y - 0.085}] 19.05 [expr {$y + 0.085}]
-        lrect li 0.6 [expr {$y - 0.085}] 19.2 [expr {$y + 0.085}]
-        lrect mcon 0.9 [expr {$y - 0.085}] 18.9 [expr {$y + 0.085}]
+    foreach {y kind} [list 0 p $slab n] {
+        rail $kind [fx 0.5] [fx 19.3] [fy $y] 0.4
         lrect m1 0.5 [expr {$y - 0.24}] 19.3 [expr {$y + 0.24}]
     }
     lrect nwell 0.25 2.7 19.55 [expr {$slab + 0.45}]
@@ -232,7 +202,7 @@ set xvss 13.1
 
 set risers {}
 
-proc tap {net x y} {
+proc riser {net x y} {
     global risers
     if {$net in {vdd vss}} { v12 $x $y } else { v2 $x $y }
     dict lappend risers $net [list $x [fy $y]]
@@ -240,8 +210,8 @@ proc tap {net x y} {
 
 proc globals {} {
     global slab xvdd xvss
-    tap vdd $xvdd $slab
-    tap vss $xvss 0
+    riser vdd $xvdd $slab
+    riser vss $xvss 0
 }
 
 # one driver pair: pull-ups at the two ends, the select logic between them
@@ -258,14 +228,14 @@ proc driver {bit nf wf wdown} {
     set xupd [expr {0.5 + $inset + $width / 2}]
     set xupdb [expr {19.3 - $inset - $width / 2}]
 
-    device xupd$bit $plvt $wf 0.35 $xupd $yp down $nf
-    device xupdb$bit $plvt $wf 0.35 $xupdb $yp down $nf
-    device xdownd$bit $nfet $wdown 0.15 5.0 $yn up
-    device xdowndb$bit $nfet $wdown 0.15 13.5 $yn up
+    fet xupd$bit $plvt $wf 0.35 $xupd $yp down $nf
+    fet xupdb$bit $plvt $wf 0.35 $xupdb $yp down $nf
+    fet xdownd$bit $nfet $wdown 0.15 5.0 $yn up
+    fet xdowndb$bit $nfet $wdown 0.15 13.5 $yn up
     foreach {name x wn wp} {nand1 7.2 0.42 0.42  nand2 8.2 0.42 0.42  nor2 9.2 0.42 0.84  nor1 10.2 0.42 0.84
                             inv1 11.2 0.42 0.84  inv2 12.2 0.42 0.84} {
-        device x${name}n$bit $nfet $wn 0.15 $x $yn up
-        device x${name}p$bit $pfet $wp 0.15 $x $yp down
+        fet x${name}n$bit $nfet $wn 0.15 $x $yn up
+        fet x${name}p$bit $pfet $wp 0.15 $x $yp down
         # gate column
         m1v $x [lindex [pad $yn $wn 0.15 up] 0] [lindex [pad $yp $wp 0.15 down] 1]
     }
@@ -340,10 +310,10 @@ proc driver {bit nf wf wdown} {
 
     # enables and control
     v1 7.2 $yX
-    tap en $xen $yX
+    riser en $xen $yX
     m2h $yX 7.2 $xen
     v1 10.2 $yX
-    tap enb $xenb $yX
+    riser enb $xenb $yX
     m2h $yX $xenb 10.2
     lrect m1 8.2 2.35 9.2 2.57
     if {$bit == 9} {
@@ -352,7 +322,7 @@ proc driver {bit nf wf wdown} {
     } else {
         set y0 [fy 2.35]
         set y1 [fy 2.57]
-        mark ctl$bit m1 [fx 8.3] [expr {min($y0, $y1)}] [fx 9.1] [expr {max($y0, $y1)}]
+        pin ctl$bit m1 [fx 8.3] [expr {min($y0, $y1)}] [fx 9.1] [expr {max($y0, $y1)}]
     }
 
     # outputs: vref and d or db strips of the pull-ups, pull-down drains, risers to the lines
@@ -378,13 +348,13 @@ proc driver {bit nf wf wdown} {
         v2 $riser $yA
         m2h $yA $pull $riser
         set v0 [expr {$grow < 0 ? $line1 - 0.33 : $line0}]
-        via3 [fx [expr {$riser - 0.165}]] $v0 [fx [expr {$riser + 0.165}]] [expr {$v0 + 0.33}]
+        via via3 [fx $riser] [expr {$v0 + 0.165}] m4 0.33 0.33 m3 0.33 0.39
         set ys [list [fy $yA] [fy $yD] $v0 [expr {$v0 + 0.33}]]
         rect m3 [fx [expr {$riser - 0.17}]] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [fx [expr {$riser + 0.17}]] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     }
     m2h $yG [lindex [strips $xupd 0.35 $nf] 0] [lindex [strips $xupdb 0.35 $nf] end]
-    tap vref $xvref $yG
+    riser vref $xvref $yG
 }
 
 # pull-up fingers, finger width and pull-down width for each weight, as in the schematic; the
@@ -400,7 +370,7 @@ foreach {bit nf wf wdown} {
 foreach {net layer x y} [list vdd m1 1.5 $slab vref m2 $xvref $yG] {
     set y0 [fy [expr {$y - 0.14}]]
     set y1 [fy [expr {$y + 0.14}]]
-    mark $net $layer [fx [expr {$x - 0.5}]] [expr {min($y0, $y1)}] [fx [expr {$x + 0.5}]] [expr {max($y0, $y1)}]
+    pin $net $layer [fx [expr {$x - 0.5}]] [expr {min($y0, $y1)}] [fx [expr {$x + 0.5}]] [expr {max($y0, $y1)}]
 }
 
 # switch gate driver and enable delay, in the mirrored slab below slab 0
@@ -409,17 +379,17 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 foreach {name x wn wp lp} {dl 1.0 0.42 0.84 0.15  tg1 2.0 0.42 0.84 0.15  tg2 3.2 0.84 0.42 0.5
                            enb1 4.4 1.26 1.26 0.15  enb2 5.4 1.26 1.26 0.15  en 6.4 1.26 1.26 0.15} {
-    device x${name}n $nfet $wn 0.15 $x $yn up
-    device x${name}p $pfet $wp $lp $x $yp down
+    fet x${name}n $nfet $wn 0.15 $x $yn up
+    fet x${name}p $pfet $wp $lp $x $yp down
     lrect m1 [expr {$x - 0.145}] [lindex [pad $yn $wn 0.15 up] 0] [expr {$x + 0.145}] [lindex [pad $yp $wp $lp down] 1]
 }
 # the long switch-gate pull-up's drain joins the topgate riser
 lrect m1 3.29 [expr {$yD - 0.16}] 3.71 [expr {$yD + 0.16}]
 # the schematic's 2.52 um pull-up of en as two devices, to keep the slab's height
-device xenp2 $pfet 1.26 0.15 7.6 $yp down
+fet xenp2 $pfet 1.26 0.15 7.6 $yp down
 m1v 7.6 2.45 [lindex [pad $yp 1.26 0.15 down] 1]
 # gate oxide of the delay
-device xdlc $pfet 1.5 1.6 10.0 $yp down
+fet xdlc $pfet 1.5 1.6 10.0 $yp down
 m1v 10.0 [expr {$yX - 0.16}] [lindex [pad $yp 1.5 1.6 down] 1]
 rails
 globals
@@ -443,11 +413,11 @@ v1 5.62 $yD
 m2h $yD 4.18 5.62
 v1 7.38 $yD
 m2h $yD 6.62 $xen
-tap en $xen $yD
+riser en $xen $yD
 
 # gates: track, trackb, enb, dlyrc
 lrect m1 1.0 2.45 2.0 2.67
-mark track m1 [fx 1.1] [fy 2.67] [fx 1.9] [fy 2.45]
+pin track m1 [fx 1.1] [fy 2.67] [fx 1.9] [fy 2.45]
 v2 2.22 $yC
 v1 3.2 $yC
 m2h $yC 2.22 3.2
@@ -455,26 +425,14 @@ lrect m1 3.2 2.45 4.4 2.67
 v2 4.18 $yC
 v1 6.4 $yC
 m2h $yC 4.18 $xenb
-tap enb $xenb $yC
+riser enb $xenb $yC
 lrect m1 6.4 2.45 7.6 2.67
 v1 5.4 $yX
 v1 10.0 $yX
 
 # delay resistor under the p array's shield, its heads just below the shield
-box 0 0 0 0
-set p [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
 # the snake's bend shortens its extracted length, so l is set for the schematic's 28.5 um
-foreach {key value} {l 16.27 nx 2 snake 1 guard 0} {
-    dict set p $key $value
-}
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xdlr {*}$p
-select cell xdlr
-lassign [box values] rx0 ry0 rx1 ry1
-set dx [expr {int(round(11.8 * 200)) - ($rx0 + $rx1) / 2}]
-set dy [expr {int(round(-2.4 * 200)) - $ry0}]
-if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
-select clear
+place xdlr sky130_fd_pr__res_high_po_0p35 11.8 -2.4 centre low l 16.27 nx 2 snake 1 guard 0
 foreach {x y} {-3.415 1.45  -2.585 2.0} {
     lrect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     v1 $x $y
@@ -487,7 +445,7 @@ m2h $yX -2.585 10.0
 # top-plate switches under the ends of their routes on one gate line, each as two 1.5 um devices
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 foreach {name x} {xswpa 7.6 xswpb 8.6 xswna 11.4 xswnb 12.4} {
-    device $name $nlvt 1.5 0.15 $x 7.0 down
+    fet $name $nlvt 1.5 0.15 $x 7.0 down
 }
 foreach {x0 x1} {7.82 8.38  11.62 12.18} {
     m1v $x0 7.9 8.6
@@ -496,14 +454,14 @@ foreach {x0 x1} {7.82 8.38  11.62 12.18} {
     set x [expr {($x0 + $x1) / 2}]
     v12 $x 8.85
     set y [fy 8.85]
-    via3 [fx [expr {$x - 0.165}]] [expr {$y - 0.165}] [fx [expr {$x + 0.165}]] [expr {$y + 0.165}]
+    via via3 [fx $x] $y m4 0.33 0.33 m3 0.33 0.39
     lrect m3 [expr {$x - 0.25}] 8.6 [expr {$x + 0.25}] 9.1
 }
 foreach x {7.38 8.82 11.18 12.62} {
     v1 $x 7.5
 }
 m2h 7.5 7.38 12.62
-tap vref $xvref 7.5
+riser vref $xvref 7.5
 lrect m1 7.455 6.61 12.545 6.84
 v12 9.4 6.72
 m3v 3.42 $yD 6.72

@@ -4,18 +4,17 @@ begin kairn_comparator
 # devices
 # a device is placed with its diffusion centred on x and its diffusion's lower edge at y; the gate
 # contact sits on the side given (up or down), and the source and drain strips leave on the other
-proc device {name type w l x y side} {
+proc fet {name type w l x y side} {
     global geometry
-    lassign [generate $name $type $w $l $side m1] mx1 my1 mx2 my2
 
-    # the generator's metal1 gives the strips' outer edges and the gate contact's far edge
-    set xmid [expr {($mx1 + $mx2) / 2}]
+    # the generator's metal1 gives the strips' outer edges and the gate contact's far edge; the
+    # strips end on the diffusion's edge away from the gate contact
     if {$side eq "up"} {
-        set ybottom $my1
+        set metal [device $name $type $w $l $side m1 $x $y low]
     } else {
-        set ybottom [expr {$my2 - [u $w]}]
+        set metal [device $name $type $w $l $side m1 $x [expr {$y + $w}] high]
     }
-    shift $name [expr {[u $x] - $xmid}] [expr {[u $y] - $ybottom}]
+    lassign $metal mx1 my1 mx2 my2
 
     set half [expr {($mx2 - $mx1) / 400.0}]
     if {$side eq "up"} {
@@ -37,11 +36,6 @@ proc onto {key x} {
     global tracks
     dict lappend tracks $key $x
     return [lindex [dict get $tracks $key] 0]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.15}] [expr {$x + 0.185}] [expr {$y + 0.15}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 # source or drain strip (left or right) to a track, or to the ground rail
@@ -89,7 +83,7 @@ proc riser {x args} {
     foreach key $args {
         set y [onto $key $x]
         lappend heights $y
-        via2 $x $y
+        via via2 $x $y m2 0.37 0.3
     }
     rect m3 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$heights] - 0.17}] \
         [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$heights] + 0.17}]
@@ -125,7 +119,7 @@ set yrail 20.2
 set pfetlvt sky130_fd_pr__pfet_01v8_lvt
 set names {xdummyl xinpa xinna xinnb xinpb xinnc xinpc xinpd xinnd xdummyr}
 for {set i 0} {$i < 10} {incr i} {
-    device [lindex $names $i] $pfetlvt 3 0.35 [expr {-5.85 + 1.3 * $i}] $ypair up
+    fet [lindex $names $i] $pfetlvt 3 0.35 [expr {-5.85 + 1.3 * $i}] $ypair up
 }
 foreach name [lrange $names 1 8] {
     set x [lindex [dict get $geometry $name] 0]
@@ -156,7 +150,7 @@ foreach {name w l x} {
     xlatpa 2 0.15 -1.5  xtaill 0.75 0.15 -0.5  xtailr 0.75 0.15 0.5  xlatpb 2 0.15 1.5
     xqbp1 2 0.15 4.7   xqbp2 2 0.15 5.7   xoutp 1.3 0.15 6.7
 } {
-    device $name $pfet $w $l $x $yp down
+    fet $name $pfet $w $l $x $yp down
 }
 
 # nmos row, gates up
@@ -166,7 +160,7 @@ foreach {name w x} {
     xlatna 2 -1.5    xrestail 0.42 0.0 xlatnb 2 1.5     xresb 0.42 2.6    xresxb 0.42 3.6
     xqbn1 0.63 4.7   xqbn2 0.63 5.7    xoutn 0.65 6.7
 } {
-    device $name $nfet $w 0.15 $x $yn up
+    fet $name $nfet $w 0.15 $x $yn up
 }
 
 # pmos sources and drains
@@ -250,8 +244,8 @@ onto a.inpl -0.1
 onto a.inpr -0.1
 rect m2 -0.25 19.35 0.05 19.8
 onto a.innl -0.65
-via2 -0.65 19.35
-via2 0.8 19.8
+via via2 -0.65 19.35 m2 0.37 0.3
+via via2 0.8 19.8 m2 0.37 0.3
 rect m3 -0.82 19.18 0.97 19.52
 rect m3 0.63 19.18 0.97 19.97
 
@@ -278,23 +272,12 @@ dict for {key entry} $tracks {
 
 # well, taps and rails
 rect nwell -7.7 7.75 7.7 [expr {$yrail + 0.65}]
-rect nsd -7.35 $yrail 7.35 [expr {$yrail + 0.4}]
-rect nsc -7.1 [expr {$yrail + 0.115}] 7.1 [expr {$yrail + 0.285}]
-rect li -7.25 [expr {$yrail + 0.115}] 7.25 [expr {$yrail + 0.285}]
-rect mcon -7.0 [expr {$yrail + 0.115}] 7.0 [expr {$yrail + 0.285}]
+rail n -7.35 7.35 [expr {$yrail + 0.2}] 0.35
 rect m1 -7.5 $yrail 7.5 [expr {$yrail + 0.4}]
-rect psd -7.35 0.0 7.35 0.4
-rect psc -7.1 0.115 7.1 0.285
-rect li -7.25 0.115 7.25 0.285
-rect mcon -7.0 0.115 7.0 0.285
+rail p -7.35 7.35 0.2 0.35
 rect m1 -7.5 0.0 7.5 0.4
 
 # ports
-proc pin {name layer x1 y1 x2 y2} {
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make
-}
 pin vdd m1 -1.0 $yrail 1.0 [expr {$yrail + 0.4}]
 pin vss m1 -1.0 0.0 1.0 0.4
 pin inp m2 -3.9 19.65 -2.6 19.95
