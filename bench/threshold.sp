@@ -78,8 +78,8 @@ set num_threads=1
 let vmid = vddcs/2
 * offsets of the differential input from the trial level, volts; frame a keeps its last bit (cmp
 * high) above the level, frame b drops it (cmp low) below -level. 64 mV either side is 38 mV at the
-* top plates with alpha near 0.6, room for a comparator offset up to the comparator_offset row's
-* 35 mV under mismatch; 24 mV left two of eight mismatch samples outside the search
+* top plates with alpha near 0.6, room for a comparator offset beyond the comparator_offset row's
+* 29 mV under mismatch; 24 mV left two of eight mismatch samples outside the search
 let offlo = -0.064
 let offhi = 0.064
 let loa = offlo

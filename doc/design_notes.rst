@@ -153,7 +153,7 @@ Comparator on its extraction
    the input-referred noise has not been simulated. The cell's own configuration then read
    1.261 ns at tt, 1.735 ns at ss_cold and 0.951 ns at ff_hot. With this cell extracted in the
    whole core, 16 mismatch samples at tt gave a comparator offset of 26.1 mV as 3 sigma about the
-   mean, against the 35 mV row.
+   mean, against the row's limit of the time, 35 mV.
 
 Bootstrap layout
    The first LVS run found the boosted gate without the cascode's drain, which had not been
@@ -332,7 +332,7 @@ Decision threshold on the extracted core
    99, the bench's mark for a search that did not bracket the flip. Their offsets were about
    +13.5 mV and −15 mV at the top plates, while the bench searched ±24 mV of input, only about
    ±14 mV at the top plates with α near 0.6, against the 35 mV that the comparator_offset row
-   allows at the pins. Fewer pull-up fingers had renumbered the devices, so each sample drew other
+   then allowed at the pins. Fewer pull-up fingers had renumbered the devices, so each sample drew other
    mismatch for the comparator than in the run before. The search now spans ±64 mV of input (about
    38 mV at the top plates) and halves nine times instead of seven, so its last step is 0.25 mV of
    input against 0.375 mV, at two more transient runs a sample.
@@ -368,3 +368,87 @@ Aperture delay on the extracted core
    larger channel charge, split between the top plate and vref at turn-off while the top plate
    still carries the tracking lag, is the likely path, not separated by a run. Track settling read
    0.143 to 0.172 LSB against 0.129 to 0.159 LSB.
+
+Top-plate capacitance beyond the weights
+   The model bench reads each top plate's whole capacitance from the step of the plates when the
+   DAC moves from code 0 to code 255 on the extracted core, and the extracted kairn_cdac gives the
+   rest. At tt (model bench, single run) topp carries 85.9 fF, of which 51.3 fF are the switched
+   weights. The other 34.6 fF divide as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - fF
+        - Source
+      * - strip overhead, the C' strips and the common lengths of both strips of every cell
+        - 4.8
+        - extracted kairn_cdac, couplings of the d and db nets
+      * - met1 shield and wiring to ground, vref, the switch gate and vdd
+        - 15.5
+        - extracted kairn_cdac, of which 14.5 fF to ground
+      * - top-plate switch, junction and overlap
+        - 2.0
+        - small-signal analysis of the extracted kairn_cdac at 0.55 V, less its capacitors
+      * - comparator input in reset
+        - 10.0
+        - small-signal analysis of the extracted kairn_comparator at 0.55 V
+      * - wire from the array to the comparator
+        - 1.0
+        - estimate in kairn_core
+      * - rest, the comparator's input capacitance over the plate's swing from 0.30 V to 0.84 V
+        - 1.3
+        - difference of the step against the small-signal figures
+
+   The two small-signal figures come from one scratch deck at tt, not part of the project. The
+   shield and the comparator's input pair carry most of it. The pair's 12 µm a side is set by
+   matching, and the shield by the array's isolation from the logic, so α stays near 0.60 and the
+   error budget is sized with that value.
+
+Comparator offset in the model
+   The model bench first read the comparator's offset from 17 conversions of the core with dc
+   inputs from −6 mV to +6 mV in even steps, one decision each at code 128, and asked for a single
+   flip of the decisions. At tt the decisions read 00000010111111111: the comparator decided 1 at
+   −0.38 mV at its pins and 0 at +0.07 mV after it. Its latch keeps a fraction of a millivolt of
+   memory of the last decision, so the decisions near the flip depend on their order. The offset is
+   now the middle of the band of pins' differences where the decisions change, and a band of more
+   than four frames fails the bench. The fault that puts 10 fF on one top plate then showed that
+   the even sweep cannot reach a large offset: its input-referred offset of about 40 mV left every
+   decision at 1, and a second sweep centred where the pins' difference crosses zero left every
+   decision at 0, because the comparator's kick draws the same charge from plates of unequal
+   capacitance. The sweep now follows a cubic, 0.9 mV apart about its centre and 72 mV out at the
+   ends, and a bracket wider than 1.5 mV at the pins is swept again about its middle. The
+   model takes the offset from this sweep at each corner (−0.46 to −0.59 mV at the pins, model
+   bench single runs).
+
+Comparator noise estimate
+   The first noise deck took .noise at the operating point with the clock high and equal inputs.
+   The operating point fell into one of the latch's stable states (outa at 1.8 V, outb at 0 V),
+   where the input has almost no gain. With a nodeset of both outputs the solver found the
+   metastable point, but there the pair's drains sit at 1.68 V with the pair in triode, which is
+   not how the comparator integrates, and the density fell steadily with frequency. The deck now
+   holds the integrating nodes xa and xb at 0.2 V and both outputs at ground, so the pair runs in
+   saturation as during integration, and .noise refers the pair's differential drain current to
+   the input. A free copy of the cell gives the integration time from its clock edge to the point
+   where xa and xb reach 0.4 V, and the density is weighed with that boxcar's sinc-squared
+   response. The estimate reads 0.26 mV (ss_cold) to 0.37 mV (ff_hot) at the pins, near the
+   hand estimate of 0.35 mV at tt.
+
+Sampling fit and its agreement row
+   The first sampling deck ran its transient with a 100 ps step bound, which ngspice keeps as the
+   largest step, and had not finished after three minutes at tt. It now bounds the step at 1 ns as
+   the sampling bench does. Its record is 32 held samples of a coherent 4.6875 MHz sine, and the
+   fit has seven terms (constant, x, x², x³ and the slope times 1, x and x²). For one coherent
+   tone those seven terms span exactly the DC, fundamental, second and third harmonic bins, so the
+   fitted record holds the simulated record's content in those bins and nothing else. The
+   sampling_model_agreement row therefore reads 0 dB whenever the largest spur is the second or
+   third harmonic, as at every corner here; it would read more if a higher harmonic or the
+   simulator's own error set the simulated SFDR. A static polynomial alone fits the third
+   harmonic of a delay that depends on the input as zero, which the model's test shows.
+
+Model linearity ramp
+   The model finds its transitions from the code density of a ramp that reached four codes past
+   each end. With the fault that puts 10 fF on one top plate, its offset kept code 255 off the ramp,
+   and the model printed a DNL of 1 LSB and an INL of 1.26 LSB that belonged to the offset. The
+   ramp now reaches further, doubling its margin until it holds codes 0 and 255, and a test holds a
+   40-code offset to zero DNL and INL.

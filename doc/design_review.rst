@@ -6,7 +6,9 @@ They worked concrete cases by hand (headroom, range, start-up, timing, budgets) 
 faults they could show. The plan was fixed as below, and no requirement was eased. Findings R13
 to R16 come from a second reading of the fixed plan, also by hand, with no simulation. Findings
 C1 to C4 come from the clean-clone run of the first cut that converts on the schematic, and from
-single-bench runs of a scratch copy of it.
+single-bench runs of a scratch copy of it. Findings D1 to D4 come from a reading of the drawn and
+extracted core: its extracted netlists, layouts, benches, Makefile and layout scripts, with the DAC
+weights recomputed from kairn_cdac's extraction.
 
 "Built now" names the test or run of the current tree that covers a finding. "Later" names the
 part of the work that will cover it; those parts stand in the pending list.
@@ -197,3 +199,39 @@ part of the work that will cover it; those parts stand in the pending list.
        six fingers of 2.05 µm and 1.87 µm, sized on the extracted core after two attempts that
        missed at one end of the corners (design notes, Decision threshold on the extracted core).
      - Built now: threshold bench at every corner and over eight mismatch samples.
+   * - D1
+     - The extracted core gives α = 0.593 to 0.600 at the four corners (the weights' 51.3 fF of
+       about 86 fF on each top plate) against the plan's floor of 0.70. The comparator_offset row
+       allowed 35 mV at the pins, the −0.5 dBFS sine's 50 mV of headroom times 0.70. At the
+       extracted α that headroom is 30 mV at the pins, so an offset of 31 to 35 mV passed the row
+       and clipped the sine's peaks.
+     - major
+     - The comparator_offset row is 29 mV at the pins, with the reason in its about. Where the
+       top plate's 35 fF beyond the weights goes is recorded from the extraction (design notes,
+       Top-plate capacitance beyond the weights). The error budget is computed with the extracted
+       α by the model bench.
+     - Built now: row comparator_offset at 29 mV over 16 mismatch samples; model bench, α and the
+       error breakdown at every corner.
+   * - D2
+     - No figure joined offset and range. The model's ENOB with zero offset reads 7.8 bits while a
+       part at the offset row's limit clips the sine.
+     - major
+     - The model runs the −0.5 dBFS sine again with the comparator offset at +29 mV and at
+       −29 mV at the pins, referred to the input by the extracted α, and prints the lower ENOB.
+     - Built now: row enob_offset (at least 7.2 bits) at every corner, and the fault that puts
+       10 fF instead of 1.0 fF on one top plate, which that row catches.
+   * - D3
+     - The Makefile's strips target was phony and kairn_cdac.gds depended on it, so every make
+       redrew and re-extracted the DAC.
+     - minor
+     - The strip script's outputs are file targets with the script as their prerequisite.
+     - Built now: make all from clean, then make all again, which prints "Nothing to be done".
+   * - D4
+     - kairn_cdac.tcl kept box and label procedures of its own beside the shared ones in
+       kairn_draw.tcl, one of them redefining the shared rect.
+     - minor
+     - One set of drawing primitives in kairn_draw.tcl (boxes, labels and pins, vias, taps and
+       rails, kit devices and cells), used by the three blocks' scripts. Only coordinate helpers
+       of the DAC's driver column stay in its script.
+     - Built now: the three blocks' GDS before and after the change, flattened and XORed layer by
+       layer with KLayout, were identical, and each block's configuration passed DRC and LVS.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kairn import liberty, measure, rawfile
+from kairn import liberty, measure, model, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -295,7 +295,8 @@ def segment_results(directory, schedule, vdd, vref):
     }
 
 
-def analyse(directory, segments, vdd, vref):
+def analyse(directory, segments, corner):
+    vdd, vref = corner["vdd"], corner["vref"]
     parts = [segment_results(directory / name, schedule, vdd, vref) for name, schedule in segments]
     conversions = [item for part in parts for item in part["conversions"]]
 
@@ -318,7 +319,7 @@ def analyse(directory, segments, vdd, vref):
     if len(sine) != SINE_SAMPLES:
         raise RuntimeError(f"{len(sine)} sine conversions for {SINE_SAMPLES}")
     instants = np.array([item[2] for item in conversions])
-    delay, _ = measure.aperture_fit([item[3] for item in sine], [item[2] for item in sine], time, differential)
+    delay, offset = measure.aperture_fit([item[3] for item in sine], [item[2] for item in sine], time, differential)
     inputs = np.interp(instants - delay, time, differential)
     codes = [item[3] for item in conversions]
 
@@ -345,6 +346,18 @@ def analyse(directory, segments, vdd, vref):
     print(f"alpha = {alpha:.4f}")
     print(f"dac_settle_lsb = {settle:.3e}")
 
+    # the model on the same inputs: this run's extracted weights, each plate's whole capacitance set
+    # by this run's alpha, and the offset fitted above; noise and sampling distortion off
+    extracted = model.read_table(os.environ["SIGNOFF_NETLIST"])
+    table = extracted.with_totals({side: extracted.weights(side).sum() / alpha for side in model.SIDES})
+    pins = -offset * measure.LSB * alpha
+    converter = model.Converter(table, vref, corner["vcm"], corner["temperature"], pins, 0.0, False)
+    modelled = converter.convert(inputs)
+    difference = np.abs(modelled - np.asarray(codes))
+    print("model_codes = " + " ".join(str(code) for code in modelled))
+    print(f"model_offset_mv = {pins * 1e3:.4f}")
+    print(f"model_difference_lsb = {difference.max()}")
+
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -352,9 +365,9 @@ def main():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "vref": float(os.environ["SIGNOFF_VREF"]),
         "vcm": float(os.environ["SIGNOFF_VCM"]),
+        "temperature": float(os.environ["SIGNOFF_TEMP"]),
     }
-    delays, libraries = logic_delays(os.environ["SIGNOFF_PROCESS"], corner["vdd"],
-                                     float(os.environ["SIGNOFF_TEMP"]))
+    delays, libraries = logic_delays(os.environ["SIGNOFF_PROCESS"], corner["vdd"], corner["temperature"])
     print("liberty: " + ", ".join(libraries))
     print("logic delays ns: " + ", ".join(f"{key} {value:.3f}" for key, value in delays.items()))
     subprocess.run(["iverilog", "-g2012", "-s", "kairn_sar_cosim", "-o", str(directory / "kairn_sar_cosim"),
@@ -383,7 +396,7 @@ def main():
             failed.append(str(directory / name / "convert.log"))
     if failed:
         raise RuntimeError("ngspice failed, see " + ", ".join(failed))
-    analyse(directory, segments, corner["vdd"], corner["vref"])
+    analyse(directory, segments, corner)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 # writes the dac_caps_*.spice cases: a kairn_cdac netlist whose weights are 0.2 fF a unit on
-# each top plate over 0.2 fF of common strip, in mixed units and split pieces, and a garbled copy
+# each top plate over 0.2 fF of common strip, in mixed units and split pieces, a garbled copy,
+# one without the cell and one that lost the strips of a cell
+import re
+
 WEIGHTS = [1, 2, 4, 8, 16, 32, 64, 64, 64, 1]
 UNIT_FF = 0.2
 
@@ -30,3 +33,6 @@ garbled = list(lines)
 garbled[12] = garbled[12].rsplit(" ", 1)[0] + " 0.2.1f"
 write("dac_caps_garbled.spice", garbled)
 write("dac_caps_no_cell.spice", lines[:4])
+# the cell of weight 8 lost: its strip nets have no capacitance at all
+incomplete = [line for line in lines if not (line.startswith("C") and re.search(r"\bdb?3\b", line))]
+write("dac_caps_incomplete.spice", incomplete)

@@ -1,0 +1,273 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kairn import convert, measure, model, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_1")
+DECKS = ("model_core", "model_sampling", "model_noise")
+
+# core deck timing
+CYCLE = 1e-9 / 0.12
+FRAME = 3 * CYCLE
+START = 2e-9
+CODE_LOW_READ = START + 2 * CYCLE + 4.4e-9
+CODE_HIGH_READ = START + 3 * CYCLE - 0.2e-9
+OFFSET_FRAMES = 17
+SWEEP_SCALE = 0.75e-3
+SWEEP_BEND = 0.172
+# a bracket wider than this at the pins is refined by a second sweep about its middle
+FINE_BRACKET = 1.5e-3
+
+# sampling deck stimulus
+SAMPLING_FREQUENCY = 4.6875e6
+SAMPLING_AMPLITUDE = 2 * 0.42481
+SAMPLING_PERIOD = 100e-9
+SAMPLING_RECORD = range(3, 35)
+
+# the comparator's cross-coupled pmos conduct once the integrating nodes pass this level
+INTEGRATION_END = 0.4
+
+# the comparator_offset row's limit at the pins, run at either sign
+OFFSET_LIMIT = 0.029
+
+
+def compose(name, directory, extra="", folder_name=None, replace=None):
+    """A runnable deck: the bench deck's title, the corner's header, the extracted cells and the kit
+    cells, then the bench deck with its relative includes made absolute and any line replaced."""
+    lines = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
+    body = [re.sub(r"^\.include\s+(?!/)(\S+)", lambda found: f".include {ROOT / found.group(1)}", line)
+            for line in lines[1:]]
+    for old, new in (replace or {}).items():
+        if old not in body:
+            raise RuntimeError(f"{name}: no line {old!r} to replace")
+        body[body.index(old)] = new
+    deck = [lines[0],
+            f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}",
+            f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}",
+            f".include {directory / 'kit_cells.spice'}",
+            extra] + body
+    folder = directory / (folder_name or name)
+    folder.mkdir(exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+    return folder
+
+
+def run_decks(folders):
+    """One single-threaded ngspice a deck, side by side; any failure stops the bench."""
+    running = []
+    for folder in folders:
+        log = open(folder / "run.log", "w")
+        running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                                      stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for folder, log, process in running:
+        code = process.wait()
+        log.close()
+        text = (folder / "run.log").read_text()
+        if code != 0 or re.search(r"^\s*(Error|.*simulation interrupted)", text, re.M | re.I):
+            failed.append(str(folder / "run.log"))
+    if failed:
+        raise RuntimeError("ngspice failed, see " + ", ".join(failed))
+
+
+def top_common_mode(table, vref, vcm):
+    """Top plates' common mode at the trial of code 128 on a zero input, from the extraction alone."""
+    drive = model.cell_bits(128) * vref
+    levels = []
+    for side in model.SIDES:
+        d, db = table.strips[side]
+        moved = (drive - vcm) @ d + (vref - drive - vcm) @ db
+        levels.append(vref + moved / table.total(side))
+    return float(np.mean(levels))
+
+
+def read_core(folder, table, vref, vdd):
+    """Whole capacitance of each plate from the code 0 to 255 step, and the comparator's offset at
+    its pins from the frames whose decisions flip, with the band that brackets it."""
+    waves = rawfile.read(folder / "core.raw")
+    time = waves["time"]
+    topp, topn = waves["v(xcore.topp)"], waves["v(xcore.topn)"]
+
+    # code 0 to 255 moves every cell but the termination unit
+    step = {side: np.interp(CODE_HIGH_READ, time, wave) - np.interp(CODE_LOW_READ, time, wave)
+            for side, wave in (("topp", topp), ("topn", topn))}
+    driven = slice(0, model.CELLS - 1)
+    totals = {
+        "topp": (vref * table.weights("topp")[driven].sum() + table.between * step["topn"]) / step["topp"],
+        "topn": (-vref * table.weights("topn")[driven].sum() + table.between * step["topp"]) / step["topn"],
+    }
+
+    # one decision a frame on a rising input; cmp high keeps the bit
+    edges = convert.crossings(time, waves["v(xcore.cmp_clk_buf)"], vdd / 2, rising=True)
+    if len(edges) != OFFSET_FRAMES:
+        raise RuntimeError(f"core: {len(edges)} comparator edges for {OFFSET_FRAMES} frames")
+    pins = np.interp(edges - 20e-12, time, topn - topp)
+    reads = START + (np.arange(OFFSET_FRAMES) + 2) * FRAME + 1e-9
+    kept = np.interp(reads, time, waves["v(cmp)"]) > vdd / 2
+    return step, totals, pins, kept
+
+
+def sweep_inputs(centre):
+    """Differential input of frames 1 to 17, as the core deck's sweep function gives them."""
+    frames = np.arange(OFFSET_FRAMES) - 8
+    return centre + SWEEP_SCALE * frames * (1 + SWEEP_BEND * frames ** 2)
+
+
+def offset_from_sweep(pins, kept, inputs):
+    """Offset at the pins, the width of the bracket around it, and the bracket's middle input.
+
+    The comparator remembers its last decision by a fraction of a millivolt, so the decisions may
+    change more than once near the flip; the offset is the middle of the band where they do."""
+    pattern = "".join("1" if value else "0" for value in kept)
+    if kept[0] or not kept[-1]:
+        raise RuntimeError(f"core: decisions {pattern} do not flip inside the input sweep")
+    lowest_kept = int(np.nonzero(kept)[0].min())
+    highest_dropped = int(np.nonzero(~kept)[0].max())
+    first, last = min(lowest_kept, highest_dropped), max(lowest_kept, highest_dropped)
+    if last - first > 4:
+        raise RuntimeError(f"core: decisions {pattern} change too often to bracket an offset")
+    offset = 0.5 * (pins[first] + pins[last])
+    return offset, abs(pins[last] - pins[first]), 0.5 * (inputs[first] + inputs[last])
+
+
+def read_sampling(folder):
+    """Input and slope at each track edge, and the held top-plate difference 90 ns on."""
+    waves = rawfile.read(folder / "sampling.raw")
+    starts = np.array(SAMPLING_RECORD) * SAMPLING_PERIOD
+    edges = starts + 25e-9
+    held = np.interp(starts + 90e-9, waves["time"], waves["v(xcore.topp)"] - waves["v(xcore.topn)"])
+    angle = 2 * math.pi * SAMPLING_FREQUENCY * edges
+    x = SAMPLING_AMPLITUDE * np.sin(angle)
+    slope = SAMPLING_AMPLITUDE * 2 * math.pi * SAMPLING_FREQUENCY * np.cos(angle)
+    return x, slope, held
+
+
+def read_noise(folder):
+    """Input-referred density against frequency, and the integration time of the free copy."""
+    log = (folder / "run.log").read_text()
+    currents = [float(value) for value in re.findall(r"^i\(vx[ab]\) = (\S+)", log, re.M)]
+    if len(currents) != 2 or min(abs(value) for value in currents) < 1e-6:
+        raise RuntimeError("noise: the integrating nodes draw no current; the hold sources missed the cell")
+    table = np.loadtxt(folder / "noise.txt", ndmin=2)
+    if table.shape[0] < 20 or table.shape[1] < 2 or not np.all(np.isfinite(table)):
+        raise RuntimeError("noise: unreadable noise.txt")
+    waves = rawfile.read(folder / "integration.raw")
+    time = waves["time"]
+    vdd = float(np.max(waves["v(clkfree)"]))
+    clock = convert.crossings(time, waves["v(clkfree)"], vdd / 2, rising=True)
+    common = 0.5 * (waves["v(xfree.xa)"] + waves["v(xfree.xb)"])
+    end = convert.crossings(time, common, INTEGRATION_END, rising=True)
+    if len(clock) != 1 or len(end) < 1 or end[0] <= clock[0]:
+        raise RuntimeError("noise: no integration interval in the free copy")
+    return table[:, 0], table[:, 1], end[0] - clock[0]
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    vcm = float(os.environ["SIGNOFF_VCM"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+
+    extracted = model.read_table(os.environ["SIGNOFF_NETLIST"])
+    vtop = top_common_mode(extracted, vref, vcm)
+    convert.kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")
+    folders = [compose("model_core", directory), compose("model_sampling", directory),
+               compose("model_noise", directory, f".param vtop={vtop:.4f}")]
+    run_decks(folders)
+
+    step, totals, pins, kept = read_core(folders[0], extracted, vref, vdd)
+    offset, bracket, middle = offset_from_sweep(pins, kept, sweep_inputs(0.0))
+    centre = 0.0
+    if bracket > FINE_BRACKET:
+        # the flip fell between coarse frames: once more about the middle of that bracket
+        centre = middle
+        again = compose("model_core", directory, folder_name="model_core_centred",
+                        replace={".param inputcentre=0": f".param inputcentre={centre:.6e}"})
+        run_decks([again])
+        _, _, pins, kept = read_core(again, extracted, vref, vdd)
+        offset, bracket, _ = offset_from_sweep(pins, kept, sweep_inputs(centre))
+    pattern = "".join("1" if value else "0" for value in kept)
+    table = extracted.with_totals(totals)
+    x, slope, held = read_sampling(folders[1])
+    distortion = model.fit_distortion(x, slope, held)
+    frequency, density, integration = read_noise(folders[2])
+    alpha = 0.5 * (table.alpha("topp") + table.alpha("topn"))
+    noise = model.comparator_noise_rms(frequency, density, integration)
+
+    print(f"top_common_mode_v = {vtop:.4f}")
+    for side in model.SIDES:
+        print(f"{side}_step_v = {step[side]:.5f}")
+        print(f"{side}_total_ff = {table.total(side):.3f}")
+        print(f"{side}_extracted_ff = {extracted.total(side):.3f}")
+        print(f"{side}_alpha = {table.alpha(side):.4f}")
+    print(f"alpha = {alpha:.4f}")
+    print(f"offset_mv = {offset * 1e3:.4f}")
+    print(f"offset_bracket_mv = {bracket * 1e3:.4f}")
+    print(f"offset_sweep_centre_mv = {centre * 1e3:.4f}")
+    print(f"offset decisions: {pattern}")
+    print(f"integration_ns = {integration * 1e9:.4f}")
+    print(f"comparator_noise_estimate_mv = {noise * 1e3:.4f}")
+    print("distortion static terms: " + " ".join(f"{value:.5e}" for value in distortion.static))
+    print("distortion slope terms: " + " ".join(f"{value:.5e}" for value in distortion.slope))
+
+    # sampling network alone, the fit against its own simulation
+    simulated = measure.sfdr_db(held)
+    fitted = measure.sfdr_db(distortion.held(x, slope))
+    print(f"sampling_sfdr_db = {simulated:.2f}")
+    print(f"sampling_sfdr_model_db = {fitted:.2f}")
+    print(f"sampling_sfdr_difference_db = {abs(fitted - simulated):.2f}")
+
+    # aperture delay is a pure delay of a sine, and incomplete dac settling is bounded by its own
+    # row at 0.1 LSB; neither enters the model
+    print("left out: aperture delay (row aperture_delay), dac settling (row dac_settling)")
+    converter = model.Converter(table, vref, vcm, temperature, offset, noise, True, distortion)
+    _, vin, vin_slope = model.sine()
+    codes = converter.convert(vin, vin_slope, np.random.default_rng(1))
+    print(f"enob_bits = {measure.enob_bits(codes):.4f}")
+    print(f"sfdr_db = {measure.sfdr_db(codes):.2f}")
+
+    dnl, inl = converter.linearity()
+    print(f"dnl_lsb = {np.abs(dnl).max():.4f}")
+    print(f"inl_lsb = {np.abs(inl).max():.4f}")
+    print(f"dnl_code = {int(np.abs(dnl).argmax())}")
+    print(f"inl_code = {int(np.abs(inl).argmax())}")
+
+    # offset at the row's limit, either sign
+    shifted = []
+    for sign in (1, -1):
+        moved = model.Converter(table, vref, vcm, temperature, sign * OFFSET_LIMIT, noise, True, distortion)
+        shifted.append(measure.enob_bits(moved.convert(vin, vin_slope, np.random.default_rng(1))))
+    print(f"enob_offset_plus_bits = {shifted[0]:.4f}")
+    print(f"enob_offset_minus_bits = {shifted[1]:.4f}")
+    print(f"enob_offset_bits = {min(shifted):.4f}")
+
+    # error breakdown, input-referred rms; the weight error is the inl over the sine's codes
+    ideal_codes = np.clip(np.ceil((vin + measure.FULL_SCALE) / measure.LSB) - 1, 0, 255).astype(int)
+    terms = {
+        "quantization": measure.LSB / math.sqrt(12),
+        "ktc": model.ktc_rms(table, temperature, alpha),
+        "comparator_noise_estimate": noise / alpha,
+        "weight": math.sqrt(np.mean((inl[ideal_codes] * measure.LSB) ** 2)),
+        "distortion": float(np.sqrt(np.mean(distortion.error(vin, vin_slope) ** 2))),
+    }
+    for name, value in terms.items():
+        print(f"error_{name}_mv = {value * 1e3:.4f}")
+    total = math.sqrt(sum(value ** 2 for value in terms.values()))
+    amplitude = measure.FULL_SCALE * 10 ** (-0.5 / 20)
+    print(f"budget_enob_bits = {(20 * math.log10(amplitude / math.sqrt(2) / total) - 1.76) / 6.02:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

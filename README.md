@@ -72,6 +72,30 @@ one code from 2, which the row allows; that input lies 0.16 LSB from the 2/3 tra
 | dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 1 | LSB | tt | 0 | 1 | met |
 | effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.394 | ns | ff_hot | 0.394 | 0.975 | met |
 
+## Behavioural model
+
+kairn/model.py is the converter in equations: bottom-plate sampling on the strips, charge
+balance on the two top plates after each trial code, one comparison a bit against the
+comparator's offset and noise, and the thermometer decode of the two MSBs. The model bench
+(`signoff sim signoff/kairn.toml model --corner tt`) takes its parameters at each corner from
+three short decks of the extracted core, run side by side on one thread each.
+
+| Parameter | Source |
+|---|---|
+| strip couplings to both top plates, and the coupling between them | extracted kairn_cdac |
+| each top plate's whole capacitance | step of the plates from code 0 to 255 on the extracted core (bench/model_core.sp) |
+| comparator offset | one decision a frame at code 128 over a sweep of dc inputs, no mismatch (bench/model_core.sp) |
+| comparator noise, an estimate | .noise of the extracted comparator held in its integration phase, weighed by the integration time (bench/model_noise.sp) |
+| kT/C | each plate's whole capacitance and the corner's temperature |
+| sampling distortion | 32 held samples of a 4.6875 MHz sine, fitted in the input and its slope (bench/model_sampling.sp) |
+
+The aperture delay and incomplete DAC settling are left out of the model, and the rows
+aperture_delay and dac_settling bound them. The bench converts a 4,096-sample sine at
+−0.5 dBFS near Nyquist with seed 1 for ENOB and SFDR, finds every code transition on a fine ramp
+for DNL and INL, runs the sine again with the comparator offset at ±29 mV at its pins, and prints
+the error breakdown as input-referred rms. The convert bench runs the same model on its own
+inputs and prints the largest code difference from the transistors.
+
 ## Layout
 
 The three analog blocks of the core are drawn by Magic scripts with the kit's device generators,
@@ -115,8 +139,8 @@ everything that failed stands in `signoff/pending` with its reason.
 |---|---|
 | spice/ | hand-written subcircuits, one block a file, and kairn_strips.spice, the strip estimates written by layout/kairn_strips.py |
 | rtl/ | kairn_sar and its testbenches |
-| bench/ | ngspice testbenches and the co-simulation wrapper |
-| kairn/ | measurement code, the convert bench runner, the dac_caps reduction and the sampling and track post-processors |
+| bench/ | ngspice testbenches, the model bench's three decks and the co-simulation wrapper |
+| kairn/ | the behavioural model and its bench runner, measurement code, the convert bench runner, the dac_caps reduction and the sampling and track post-processors |
 | layout/ | the Magic scripts that draw kairn_cdac, kairn_bootstrap and kairn_comparator, the strip geometry script, and the script that draws the layout picture |
 | signoff/ | the sign-off configurations (the converter and each drawn block), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings that `make crossings` runs outside CI |
