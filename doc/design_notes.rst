@@ -373,7 +373,7 @@ Top-plate capacitance beyond the weights
    The model bench reads each top plate's whole capacitance from the step of the plates when the
    DAC moves from code 0 to code 255 on the extracted core, and the extracted kairn_cdac gives the
    rest. At tt (model bench, single run) topp carries 85.9 fF, of which 51.3 fF are the switched
-   weights. The other 34.6 fF divide as follows.
+   weights. The other 34.7 fF divide as follows.
 
    .. list-table::
       :header-rows: 1
@@ -415,8 +415,8 @@ Comparator offset in the model
    than four frames fails the bench. The fault that puts 10 fF on one top plate then showed that
    the even sweep cannot reach a large offset: its input-referred offset of about 40 mV left every
    decision at 1, and a second sweep centred where the pins' difference crosses zero left every
-   decision at 0, because the comparator's kick draws the same charge from plates of unequal
-   capacitance. The sweep now follows a cubic, 0.9 mV apart about its centre and 72 mV out at the
+   decision at 0, most likely because the comparator's kick draws the same charge from plates of
+   unequal capacitance, which no run has separated. The sweep now follows a cubic, 0.9 mV apart about its centre and 72 mV out at the
    ends, and a bracket wider than 1.5 mV at the pins is swept again about its middle. The
    model takes the offset from this sweep at each corner (−0.46 to −0.59 mV at the pins, model
    bench single runs).
@@ -452,3 +452,13 @@ Model linearity ramp
    and the model printed a DNL of 1 LSB and an INL of 1.26 LSB that belonged to the offset. The
    ramp now reaches further, doubling its margin until it holds codes 0 and 255, and a test holds a
    40-code offset to zero DNL and INL.
+
+Model agreement
+   The convert bench runs the model on the inputs at its fitted sampling instants, with its own
+   α and the offset it fits. In single-bench runs of commit 86ece4e the model differed from the
+   transistors by one code on 2 of 20 conversions at tt, 1 at ss_cold, 1 at ss_hot and 6 at
+   ff_hot, against the model_agreement row's 1 LSB. Each of those inputs lies within 0.48 LSB of
+   the model's transition, and the transistors' own code error against the ideal transfer reads up
+   to 0.74 LSB at ff_hot, so the row holds with no margin in whole codes. The two ends of the
+   range, where the comparator's kick meets unequal driver strength (row comparator_threshold),
+   are not in the model.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kairn import liberty, measure, model, rawfile
+from kairn import liberty, measure, model, ngspice, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -156,7 +156,6 @@ def write_deck(directory, schedule, delays, corner):
     buffers = []
     for name in LOGIC_OUTPUTS:
         key = "ctl" if name.startswith("ctl") else name
-        delay = delays[key] * 1e-9
         buffers.append(f"adly_{name} d_{name} dd_{name} delay_{key}")
         buffers.append(f"abr_{name} [dd_{name}] [a_{name}] to_analog")
         buffers.append(f"xbuf_{name} a_{name} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2")
@@ -382,20 +381,7 @@ def main():
         folder.mkdir(exist_ok=True)
         write_deck(folder, schedule, delays, corner)
     # one single-threaded ngspice process a segment, side by side
-    running = []
-    for name, _ in segments:
-        log = open(directory / name / "convert.log", "w")
-        running.append((name, log, subprocess.Popen(["ngspice", "-b", "convert.sp"], cwd=directory / name,
-                                                    stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for name, log, process in running:
-        code = process.wait()
-        log.close()
-        text = (directory / name / "convert.log").read_text()
-        if code != 0 or re.search(r"^\s*(Error|.*simulation interrupted)", text, re.M | re.I):
-            failed.append(str(directory / name / "convert.log"))
-    if failed:
-        raise RuntimeError("ngspice failed, see " + ", ".join(failed))
+    ngspice.run_side_by_side([directory / name for name, _ in segments], "convert.sp", "convert.log")
     analyse(directory, segments, corner)
 
 

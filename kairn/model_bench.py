@@ -1,13 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kairn import convert, measure, model, rawfile
+from kairn import convert, measure, model, ngspice, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_1")
@@ -57,24 +56,6 @@ def compose(name, directory, extra="", folder_name=None, replace=None):
     folder.mkdir(exist_ok=True)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
     return folder
-
-
-def run_decks(folders):
-    """One single-threaded ngspice a deck, side by side; any failure stops the bench."""
-    running = []
-    for folder in folders:
-        log = open(folder / "run.log", "w")
-        running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for folder, log, process in running:
-        code = process.wait()
-        log.close()
-        text = (folder / "run.log").read_text()
-        if code != 0 or re.search(r"^\s*(Error|.*simulation interrupted)", text, re.M | re.I):
-            failed.append(str(folder / "run.log"))
-    if failed:
-        raise RuntimeError("ngspice failed, see " + ", ".join(failed))
 
 
 def top_common_mode(table, vref, vcm):
@@ -181,7 +162,7 @@ def main():
     convert.kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")
     folders = [compose("model_core", directory), compose("model_sampling", directory),
                compose("model_noise", directory, f".param vtop={vtop:.4f}")]
-    run_decks(folders)
+    ngspice.run_side_by_side(folders, "run.sp", "run.log")
 
     step, totals, pins, kept = read_core(folders[0], extracted, vref, vdd)
     offset, bracket, middle = offset_from_sweep(pins, kept, sweep_inputs(0.0))
@@ -191,7 +172,7 @@ def main():
         centre = middle
         again = compose("model_core", directory, folder_name="model_core_centred",
                         replace={".param inputcentre=0": f".param inputcentre={centre:.6e}"})
-        run_decks([again])
+        ngspice.run_side_by_side([again], "run.sp", "run.log")
         _, _, pins, kept = read_core(again, extracted, vref, vdd)
         offset, bracket, _ = offset_from_sweep(pins, kept, sweep_inputs(centre))
     pattern = "".join("1" if value else "0" for value in kept)
