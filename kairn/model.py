@@ -8,18 +8,20 @@ from kairn import dac_caps, measure
 
 CELLS = 10
 SIDES = ("topp", "topn")
-# the thermometer cells 6 to 8 hold b7|b6, b7 and b7&b6; cell 9 is the termination unit, held low
-THERMOMETER = ((7, 6, "or"), (7, 7, "and"), (7, 6, "and"))
 
 
 def cell_bits(codes):
-    """Drive of the ten dac cells for each trial code, 1 where d goes to vref."""
+    """Drive of the ten dac cells for each trial code, 1 where d goes to vref.
+
+    Cells 0 to 5 take the binary bits, the unary cells 6 to 8 the thermometer of the two MSBs, and
+    cell 9, the termination unit, stays low."""
     codes = np.asarray(codes, dtype=np.int64)
     bits = (codes[..., None] >> np.arange(8)) & 1
     cells = np.zeros(codes.shape + (CELLS,), dtype=np.int64)
     cells[..., :6] = bits[..., :6]
-    for cell, (high, low, kind) in enumerate(THERMOMETER, 6):
-        cells[..., cell] = bits[..., high] | bits[..., low] if kind == "or" else bits[..., high] & bits[..., low]
+    cells[..., 6] = bits[..., 7] | bits[..., 6]
+    cells[..., 7] = bits[..., 7]
+    cells[..., 8] = bits[..., 7] & bits[..., 6]
     return cells
 
 
