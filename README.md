@@ -31,21 +31,23 @@ SR latch compares the top plates once per bit, and a synchronous SystemVerilog c
 ## Results
 
 The specification's table as `signoff run signoff/kairn.toml` printed it in the `.ci/run` of
-commit ed09b7f on a clean clone with an empty HOME (2026-12-25, 1811 s on 8 cores, of which 1646 s
-in the spec check; a `make crossings` run shared the machine for the first 18 minutes). Every row
-that runs on transistors was simulated on the extraction of the three drawn blocks, with the kit
-cells from the kit's layout. Its verdict was SIGNOFF OPEN: every row that fails, and the goal on total
-power, belong to the behavioural model or the routed logic, which are not built yet and stand in
-`signoff/pending` with their reasons. The three planted faults were caught, and the three blocks' own
-configurations ended with SIGNOFF PASS. The dc input at -0.88 V read code 3 at tt and ss_cold,
-one code from 2, which the row allows; that input lies 0.16 LSB from the 2/3 transition.
+commit 861b758 on a clean clone with an empty HOME (2026-12-25, 966 s on 8 cores, of which 774 s
+in the spec check). Every row that runs on transistors was simulated on the extraction of the three
+drawn blocks, with the kit cells from the kit's layout, and the model's rows take their parameters
+from the model bench's decks of the same extraction at the same corner. Its verdict was SIGNOFF
+OPEN: every row that fails, and the goal on total power, belong to the routed logic, which is not
+built yet and stands in `signoff/pending` with its reason. The four planted faults were caught, and
+the three blocks' own configurations ended with SIGNOFF PASS. The dc input at -0.88 V read code 3
+at tt and ss_cold, one code from 2, which the row allows; that input lies 0.16 LSB from the 2/3
+transition. The model differs from the transistors by one code at every corner, the
+model_agreement row's limit in whole codes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENOB, near-Nyquist sine at -0.5 dBFS of +-0.9 V, model, worst corner, extracted DAC capacitances | at least 7.2 |  | bit |  |  |  | not measured |
-| ENOB stretch goal, model | at least 7.5 |  | bit |  |  |  | not measured (stretch) |
-| largest \|DNL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 |  | LSB |  |  |  | not measured |
-| largest \|INL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 |  | LSB |  |  |  | not measured |
+| ENOB, near-Nyquist sine at -0.5 dBFS of +-0.9 V, model, worst corner, extracted DAC capacitances | at least 7.2 | 7.7941 | bit | ff_hot | 7.7941 | 7.8503 | met |
+| ENOB stretch goal, model | at least 7.5 | 7.7941 | bit | ff_hot | 7.7941 | 7.8503 | met (stretch) |
+| largest \|DNL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 | 0.0783 | LSB | ss_cold | 0.0782 | 0.0783 | met |
+| largest \|INL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 | 0.0606 | LSB | tt | 0.0587 | 0.0606 | met |
 | full-scale input step sampled within the 25 ns track window, error at the sampling instant | at most 0.5 | 0.17494 | LSB | ss_hot | 0.14526 | 0.17494 | met |
 | sampling-network SFDR, 4.9 MHz sine at -0.5 dBFS, worst corner | at least 58 | 81.47 | dB | ss_cold | 81.47 | 87.09 | met |
 | sampling-network SFDR over fixed-seed mismatch samples, typical corner | at least 58 | 85.25 | dB | tt sample 8 | 85.25 | 88.44 | met |
@@ -54,7 +56,7 @@ one code from 2, which the row allows; that input lies 0.16 LSB from the 2/3 tra
 | logic power at 10 MS/s from the routed flow's report | at most 300 |  | uW |  |  |  | not measured |
 | whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, typical corner | at most 1.5 | 0.5222 | LSB | tt | 0.5222 | 0.5222 | met |
 | whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, every corner | at most 1.5 | 0.7351 | LSB | ff_hot | 0.5222 | 0.7351 | met |
-| model against transistors on every code of a short sine conversion, every corner | at most 1 |  | LSB |  |  |  | not measured |
+| model against transistors on every code of a short sine conversion, every corner | at most 1 | 1 | LSB | tt | 1 | 1 | met |
 | largest difference between the layout script's strip capacitances and extraction | at most 10 | 1.555 | % | tt | 1.555 | 1.555 | met |
 | self-checking logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -68,9 +70,24 @@ one code from 2, which the row allows; that input lies 0.16 LSB from the 2/3 tra
 | top-plate error at the comparator clock edge after track release and after the worst unary step, ctl late by the slow budget | at most 0.1 | 0.0070963 | LSB | ss_hot | 0.0003553 | 0.0070963 | met |
 | decision threshold in the last trial of codes 253 and 2 through the whole core, top-plate LSB; the comparator's common-mode kick meets unequal bottom-plate drive there | at most 0.2 | 0.17922 | LSB | ss_cold | 0.10868 | 0.17922 | met |
 | differential part of the decision threshold at codes 253 and 2 over fixed-seed mismatch samples, top-plate LSB; the offset, common to both ends, is left to comparator_offset | at most 0.2 | 0.11969 | LSB | tt sample 6 | 0.04887 | 0.11969 | met |
-| comparator offset at its pins, mean and 3 sigma over fixed-seed mismatch samples; the -0.5 dBFS sine leaves 50 mV of the +-0.9 V range, 35 mV at the pins with alpha at its 0.70 floor | at most 35 | 23.324 | mV | tt, 3sigma of 16 samples | -23.784 | 23.324 | met |
+| comparator offset at its pins, mean and 3 sigma over fixed-seed mismatch samples; the -0.5 dBFS sine leaves 50 mV of the +-0.9 V range, which the extracted core's alpha of 0.593 to 0.600 brings to 29 mV at the pins | at most 29 | 23.324 | mV | tt, 3sigma of 16 samples | -23.784 | 23.324 | met |
+| ENOB of the -0.5 dBFS near-Nyquist sine with the comparator offset at +29 mV and at -29 mV at the pins, the lower, model | at least 7.2 | 7.7962 | bit | ff_hot | 7.7962 | 7.8425 | met |
+| model's sampling SFDR without quantization against the sampling simulation that it was fitted to, 4.6875 MHz at -0.5 dBFS, 32 samples | at most 3 | 0 | dB | tt | 0 | 0 | met |
 | dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 1 | LSB | tt | 0 | 1 | met |
 | effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.394 | ns | ff_hot | 0.394 | 0.975 | met |
+
+The model bench's error breakdown in the same run, input-referred rms at ff_hot, the corner of the
+lowest ENOB (α = 0.6006):
+
+| Term | mV |
+|---|---|
+| quantization | 2.030 |
+| kT/C of both top plates | 0.578 |
+| comparator noise, an estimate from .noise | 0.621 |
+| capacitor weight error, the INL over the sine's codes | 0.178 |
+| sampling distortion | 0.111 |
+
+Together they give 7.80 bits against the model's 7.79 bits.
 
 ## Behavioural model
 
@@ -115,7 +132,7 @@ twice in the core) and kairn_comparator. The core's top level and the logic are 
 | kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
 
 The areas are the CELL.area_um2 figures that `signoff run` printed on each block's configuration
-in the clean-clone `.ci/run` of commit ed09b7f.
+in the clean-clone `.ci/run` of commit 861b758.
 
 ## Use
 
