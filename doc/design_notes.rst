@@ -401,9 +401,8 @@ Top-plate capacitance beyond the weights
         - difference of the step against the small-signal figures
 
    The two small-signal figures come from one scratch deck at tt, not part of the project. The
-   shield and the comparator's input pair carry most of it. The pair's 12 µm a side is set by
-   matching, and the shield by the array's isolation from the logic, so α stays near 0.60 and the
-   error budget is sized with that value.
+   shield and the comparator's input pair carry most of it. α stays near 0.60, and the error
+   budget is sized with that value.
 
 Comparator offset in the model
    The model bench first read the comparator's offset from 17 conversions of the core with dc
@@ -416,10 +415,10 @@ Comparator offset in the model
    the even sweep cannot reach a large offset: its input-referred offset of about 40 mV left every
    decision at 1, and a second sweep centred where the pins' difference crosses zero left every
    decision at 0, most likely because the comparator's kick draws the same charge from plates of
-   unequal capacitance, which no run has separated. The sweep now follows a cubic, 0.9 mV apart about its centre and 72 mV out at the
-   ends, and a bracket wider than 1.5 mV at the pins is swept again about its middle. The
-   model takes the offset from this sweep at each corner (−0.46 to −0.59 mV at the pins, model
-   bench single runs).
+   unequal capacitance, which no run has separated. The sweep now follows a cubic, 0.9 mV apart
+   about its centre and 72 mV out at the ends, and a bracket wider than 1.5 mV at the pins is swept
+   again about its middle. The model takes the offset from this sweep at each corner (−0.46 to
+   −0.59 mV at the pins, model bench single runs).
 
 Comparator noise estimate
    The first noise deck took .noise at the operating point with the clock high and equal inputs.
@@ -448,7 +447,7 @@ Sampling fit and its agreement row
 
 Model linearity ramp
    The model finds its transitions from the code density of a ramp that reached four codes past
-   each end. With the fault that puts 10 fF on one top plate, its offset kept code 255 off the ramp,
+   each end. With the fault that puts 10 fF on one top plate, its offset kept an end code off the ramp,
    and the model printed a DNL of 1 LSB and an INL of 1.26 LSB that belonged to the offset. The
    ramp now reaches further, doubling its margin until it holds codes 0 and 255, and a test holds a
    40-code offset to zero DNL and INL.
