@@ -54,8 +54,8 @@ xcore vinp vinn track cmpclk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp vr
 .control
 set num_threads=1
 set filetype=binary
-save v(xcore.topp) v(xcore.topn) v(xcore.cmp_clk_buf) v(cmp)
+save v(xcore.topp) v(xcore.topn) v(xcore.cmp_clk_buf) v(cmp) v(inpsrc) v(innsrc)
 tran 50p $&tstop
-write core.raw v(xcore.topp) v(xcore.topn) v(xcore.cmp_clk_buf) v(cmp)
+write core.raw v(xcore.topp) v(xcore.topn) v(xcore.cmp_clk_buf) v(cmp) v(inpsrc) v(innsrc)
 .endc
 .end

@@ -157,25 +157,35 @@ class Converter:
             sigma = math.sqrt(kt * self.table.total(side) * 1e-15) * 1e15 if self.ktc else 0.0
             charge[side] = rng.normal(0.0, sigma, vin.shape) if sigma else np.zeros_like(vin)
 
-        p, n = self.table.total("topp"), self.table.total("topn")
-        c = self.table.between
-        determinant = p * n - c * c
         decided = np.zeros(vin.shape, dtype=np.int64)
         for bit in range(7, -1, -1):
             trial = decided | (1 << bit)
-            drive = cell_bits(trial) * self.vref
-            moved = {}
-            for side in SIDES:
-                d, db = self.table.strips[side]
-                moved[side] = (drive - vinp[..., None]) @ d + (self.vref - drive - vinn[..., None]) @ db
-                moved[side] = moved[side] + charge[side]
-            topp = (n * moved["topp"] + c * moved["topn"]) / determinant
-            topn = (c * moved["topp"] + p * moved["topn"]) / determinant
+            topp, topn = self.plates(vinp, vinn, trial, charge)
             difference = topn - topp
             if self.noise:
                 difference = difference + rng.normal(0.0, self.noise, vin.shape)
             decided = np.where(difference > self.offset, trial, decided)
         return decided
+
+    def plates(self, vinp, vinn, trial, charge=None):
+        """Top-plate voltages less vref under a trial code, for strips sampled at vinp and vinn.
+
+        Each plate keeps the charge it had at vref; the strips' moves and any frozen noise charge
+        (fC) are shared out by the 2 by 2 capacitance matrix of the two plates."""
+        vinp, vinn = np.asarray(vinp, dtype=float), np.asarray(vinn, dtype=float)
+        drive = cell_bits(trial) * self.vref
+        moved = {}
+        for side in SIDES:
+            d, db = self.table.strips[side]
+            moved[side] = (drive - vinp[..., None]) @ d + (self.vref - drive - vinn[..., None]) @ db
+            if charge is not None:
+                moved[side] = moved[side] + charge[side]
+        p, n = self.table.total("topp"), self.table.total("topn")
+        c = self.table.between
+        determinant = p * n - c * c
+        topp = (n * moved["topp"] + c * moved["topn"]) / determinant
+        topn = (c * moved["topp"] + p * moved["topn"]) / determinant
+        return topp, topn
 
     def transitions(self, points_per_lsb=64):
         """Input level of every code's lower edge, from code density on a fine ramp, noise off."""

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,7 @@ import numpy as np
 from kairn import convert, measure, model, ngspice, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "kairn.toml"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_1")
 DECKS = ("model_core", "model_sampling", "model_noise")
 
@@ -19,8 +21,6 @@ START = 2e-9
 CODE_LOW_READ = START + 2 * CYCLE + 4.4e-9
 CODE_HIGH_READ = START + 3 * CYCLE - 0.2e-9
 OFFSET_FRAMES = 17
-SWEEP_SCALE = 0.75e-3
-SWEEP_BEND = 0.172
 # a bracket wider than this at the pins is refined by a second sweep about its middle
 FINE_BRACKET = 1.5e-3
 
@@ -33,8 +33,6 @@ SAMPLING_RECORD = range(3, 35)
 # the comparator's cross-coupled pmos conduct once the integrating nodes pass this level
 INTEGRATION_END = 0.4
 
-# the comparator_offset row's limit at the pins, run at either sign
-OFFSET_LIMIT = 0.029
 
 
 def compose(name, directory, extra="", folder_name=None, replace=None):
@@ -60,13 +58,18 @@ def compose(name, directory, extra="", folder_name=None, replace=None):
 
 def top_common_mode(table, vref, vcm):
     """Top plates' common mode at the trial of code 128 on a zero input, from the extraction alone."""
-    drive = model.cell_bits(128) * vref
-    levels = []
-    for side in model.SIDES:
-        d, db = table.strips[side]
-        moved = (drive - vcm) @ d + (vref - drive - vcm) @ db
-        levels.append(vref + moved / table.total(side))
-    return float(np.mean(levels))
+    converter = model.Converter(table, vref, vcm, 27.0)
+    topp, topn = converter.plates(vcm, vcm, 128)
+    return float(vref + (topp + topn) / 2)
+
+
+def offset_limit():
+    """The comparator_offset row's limit at the pins, in volts, from the project's configuration."""
+    rows = tomllib.loads(CONFIG.read_text())["spec"]
+    limits = [row["max"] for row in rows if row["name"] == "comparator_offset"]
+    if len(limits) != 1:
+        raise RuntimeError(f"{CONFIG}: no single comparator_offset row")
+    return limits[0] * 1e-3
 
 
 def read_core(folder, table, vref, vdd):
@@ -90,15 +93,10 @@ def read_core(folder, table, vref, vdd):
     if len(edges) != OFFSET_FRAMES:
         raise RuntimeError(f"core: {len(edges)} comparator edges for {OFFSET_FRAMES} frames")
     pins = np.interp(edges - 20e-12, time, topn - topp)
+    inputs = np.interp(edges, time, waves["v(inpsrc)"] - waves["v(innsrc)"])
     reads = START + (np.arange(OFFSET_FRAMES) + 2) * FRAME + 1e-9
     kept = np.interp(reads, time, waves["v(cmp)"]) > vdd / 2
-    return step, totals, pins, kept
-
-
-def sweep_inputs(centre):
-    """Differential input of frames 1 to 17, as the core deck's sweep function gives them."""
-    frames = np.arange(OFFSET_FRAMES) - 8
-    return centre + SWEEP_SCALE * frames * (1 + SWEEP_BEND * frames ** 2)
+    return step, totals, pins, kept, inputs
 
 
 def offset_from_sweep(pins, kept, inputs):
@@ -164,8 +162,8 @@ def main():
                compose("model_noise", directory, f".param vtop={vtop:.4f}")]
     ngspice.run_side_by_side(folders, "run.sp", "run.log")
 
-    step, totals, pins, kept = read_core(folders[0], extracted, vref, vdd)
-    offset, bracket, middle = offset_from_sweep(pins, kept, sweep_inputs(0.0))
+    step, totals, pins, kept, inputs = read_core(folders[0], extracted, vref, vdd)
+    offset, bracket, middle = offset_from_sweep(pins, kept, inputs)
     centre = 0.0
     if bracket > FINE_BRACKET:
         # the flip fell between coarse frames: once more about the middle of that bracket
@@ -173,15 +171,16 @@ def main():
         again = compose("model_core", directory, folder_name="model_core_centred",
                         replace={".param inputcentre=0": f".param inputcentre={centre:.6e}"})
         ngspice.run_side_by_side([again], "run.sp", "run.log")
-        _, _, pins, kept = read_core(again, extracted, vref, vdd)
-        offset, bracket, _ = offset_from_sweep(pins, kept, sweep_inputs(centre))
+        _, _, pins, kept, inputs = read_core(again, extracted, vref, vdd)
+        offset, bracket, _ = offset_from_sweep(pins, kept, inputs)
     pattern = "".join("1" if value else "0" for value in kept)
     table = extracted.with_totals(totals)
     x, slope, held = read_sampling(folders[1])
     distortion = model.fit_distortion(x, slope, held)
     frequency, density, integration = read_noise(folders[2])
-    alpha = 0.5 * (table.alpha("topp") + table.alpha("topn"))
     noise = model.comparator_noise_rms(frequency, density, integration)
+    converter = model.Converter(table, vref, vcm, temperature, offset, noise, True, distortion)
+    alpha = converter.alpha()
 
     print(f"top_common_mode_v = {vtop:.4f}")
     for side in model.SIDES:
@@ -209,7 +208,6 @@ def main():
     # aperture delay is a pure delay of a sine, and incomplete dac settling is bounded by its own
     # row at 0.1 LSB; neither enters the model
     print("left out: aperture delay (row aperture_delay), dac settling (row dac_settling)")
-    converter = model.Converter(table, vref, vcm, temperature, offset, noise, True, distortion)
     _, vin, vin_slope = model.sine()
     codes = converter.convert(vin, vin_slope, np.random.default_rng(1))
     print(f"enob_bits = {measure.enob_bits(codes):.4f}")
@@ -223,15 +221,16 @@ def main():
 
     # offset at the row's limit, either sign
     shifted = []
+    limit = offset_limit()
     for sign in (1, -1):
-        moved = model.Converter(table, vref, vcm, temperature, sign * OFFSET_LIMIT, noise, True, distortion)
+        moved = model.Converter(table, vref, vcm, temperature, sign * limit, noise, True, distortion)
         shifted.append(measure.enob_bits(moved.convert(vin, vin_slope, np.random.default_rng(1))))
     print(f"enob_offset_plus_bits = {shifted[0]:.4f}")
     print(f"enob_offset_minus_bits = {shifted[1]:.4f}")
     print(f"enob_offset_bits = {min(shifted):.4f}")
 
     # error breakdown, input-referred rms; the weight error is the inl over the sine's codes
-    ideal_codes = np.clip(np.ceil((vin + measure.FULL_SCALE) / measure.LSB) - 1, 0, 255).astype(int)
+    ideal_codes = np.array([measure.ideal_code(value) for value in vin])
     terms = {
         "quantization": measure.LSB / math.sqrt(12),
         "ktc": model.ktc_rms(table, temperature, alpha),
