@@ -31,8 +31,8 @@ SR latch compares the top plates once per bit, and a synchronous SystemVerilog c
 ## Results
 
 The specification's table as `signoff run signoff/kairn.toml` printed it in the `.ci/run` of
-commit 861b758 on a clean clone with an empty HOME (2026-12-25, 966 s on 8 cores, of which 774 s
-in the spec check). Every row that runs on transistors was simulated on the extraction of the three
+commit 2e08420 on a clean clone (2026-12-25, 1068 s on 8 cores, of which 872 s in the spec
+check). Every row that runs on transistors was simulated on the extraction of the three
 drawn blocks, with the kit cells from the kit's layout, and the model's rows take their parameters
 from the model bench's decks of the same extraction at the same corner. Its verdict was SIGNOFF
 OPEN: every row that fails, and the goal on total power, belong to the routed logic, which is not
@@ -132,7 +132,7 @@ twice in the core) and kairn_comparator. The core's top level and the logic are 
 | kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
 
 The areas are the CELL.area_um2 figures that `signoff run` printed on each block's configuration
-in the clean-clone `.ci/run` of commit 861b758.
+in the clean-clone `.ci/run` of commit 2e08420.
 
 ## Use
 
