@@ -22,6 +22,7 @@ SINE_AMPLITUDE = 0.827
 DC_INPUTS = (0.88, -0.88)
 AFTER_DROP = (-0.45, 0.6)
 RAMP = 50e-9
+RELEASE_EDGES = 2
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 SAVED = ("v(inp_source) v(inn_source) v(xcore.xdac.topgate) v(xcore.topp) v(xcore.topn) "
          "v(xcore.cmp_clk_buf) i(vdda) i(vrefs) v(vref_source) v(vdd)")
@@ -84,9 +85,9 @@ class Schedule:
 
     def __init__(self, first, sines, tail):
         # supplies ramp over RAMP, enable is released 52 ns after that and conversions start on the
-        # third clock edge after the release
+        # second clock edge after the release, where the synchroniser's run rises
         self.release = RAMP + 52e-9
-        self.first_start = self.edge_after(self.release, 3)
+        self.first_start = self.edge_after(self.release, RELEASE_EDGES)
         self.shift = first * CONVERSION
         self.conversions = []
         start = self.first_start
@@ -101,7 +102,7 @@ class Schedule:
             self.conversions.append(("dropped", start, 0.3))
             self.drop = start + 6.3 * PERIOD
             self.restore = self.drop + 5.55 * PERIOD
-            start = self.edge_after(self.restore, 3)
+            start = self.edge_after(self.restore, RELEASE_EDGES)
             for value in AFTER_DROP:
                 self.conversions.append(("dc", start, value))
                 start += CONVERSION

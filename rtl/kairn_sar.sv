@@ -11,19 +11,26 @@ module kairn_sar (
     output logic       valid
 );
 
-  // phases 0 to 11 count from START, so that the idle state is zero and every register resets low
-  localparam logic [3:0] IDLE = 4'd0;
-  localparam logic [3:0] START = 4'd4;
-  localparam logic [3:0] FIRST = START + 4'd3;
-  localparam logic [3:0] DECIDED = START + 4'd10;
-  localparam logic [3:0] LAST = START + 4'd11;
+  // sequencer states, one flip-flop changing a cycle; count[3] is compare itself
+  localparam logic [3:0] TRACK0 = 4'b0000;
+  localparam logic [3:0] TRACK1 = 4'b0001;
+  localparam logic [3:0] TRACK2 = 4'b0011;
+  localparam logic [3:0] BIT7 = 4'b1011;
+  localparam logic [3:0] BIT6 = 4'b1111;
+  localparam logic [3:0] BIT5 = 4'b1101;
+  localparam logic [3:0] BIT4 = 4'b1001;
+  localparam logic [3:0] BIT3 = 4'b1000;
+  localparam logic [3:0] BIT2 = 4'b1010;
+  localparam logic [3:0] BIT1 = 4'b1110;
+  localparam logic [3:0] BIT0 = 4'b1100;
+  localparam logic [3:0] LOAD = 4'b0100;
   localparam logic [8:0] MIDSCALE = 9'b011_000000;
 
   logic [1:0] release_sync;
-  logic       reset_n;
-  logic [3:0] phase;
-  logic [3:0] phase_next;
-  logic       compare;
+  logic       run;
+  logic [3:0] count;
+  logic [3:0] count_next;
+  logic       loaded;
   logic [7:0] word;
   // kept apart in synthesis, so that cmp meets only the final selection
   (* keep *) logic [8:0] ctl_if_one;
@@ -38,76 +45,106 @@ module kairn_sar (
     if (!enable) release_sync <= 2'b00;
     else release_sync <= {release_sync[0], 1'b1};
 
-  assign reset_n = release_sync[1];
+  assign run = release_sync[1];
 
   // sequencer
-  assign phase_next = (phase == LAST || phase == IDLE) ? START : phase + 4'd1;
+  always_comb
+    case (count)
+      TRACK0:  count_next = TRACK1;
+      TRACK1:  count_next = TRACK2;
+      TRACK2:  count_next = BIT7;
+      BIT7:    count_next = BIT6;
+      BIT6:    count_next = BIT5;
+      BIT5:    count_next = BIT4;
+      BIT4:    count_next = BIT3;
+      BIT3:    count_next = BIT2;
+      BIT2:    count_next = BIT1;
+      BIT1:    count_next = BIT0;
+      BIT0:    count_next = LOAD;
+      LOAD:    count_next = TRACK0;
+      // unused codes pass through a state that returns the dac to mid-scale, and rejoin after
+      // TRACK0, so that no code is loaded and no stale code is strobed
+      4'b0010: count_next = 4'b0110;
+      default: count_next = TRACK1;
+    endcase
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      phase   <= IDLE;
-      track   <= 1'b0;
-      compare <= 1'b0;
-      valid   <= 1'b0;
-    end else begin
-      phase   <= phase_next;
-      track   <= phase_next <= START + 4'd2;
-      compare <= phase_next >= FIRST && phase_next <= DECIDED;
-      valid   <= phase == LAST;
-    end
+  // the counter holds TRACK0 until run rises, and run changes only while it holds
+  always_ff @(posedge clk or negedge run)
+    if (!run) count <= TRACK0;
+    else count <= count_next;
 
-  // comparator fires in the low half; compare changes only while clk is high
-  assign cmp_clk = ~clk & compare;
+  // run in both decodes keeps track low and valid quiet all through reset
+  assign track = run & ~count[3] & ~count[2];
+  assign valid = run & loaded & (count == TRACK0);
+
+  // comparator fires in the low half; count[3] changes only while clk is high
+  assign cmp_clk = ~clk & count[3];
 
   // sar word; the register holds b6 where ctl8 would be, and t3 is taken from it after b7
   assign word = {held[7], held[7] ? held[8] : held[6], held[5:0]};
 
-  // the decision of a phase is kept and the next bit tried at its closing edge; the final word
-  // stays on the dac through the last phase
+  // the decision of a state is kept and the next bit tried at its closing edge; the final word
+  // stays on the dac through LOAD, after which the dac returns to mid-scale
   function automatic logic [8:0] next_ctl(input logic [3:0] at, input logic [7:0] now,
                                           input logic decision);
     logic [7:0] trial;
+    int         decided;
+    case (at)
+      BIT7: decided = 7;
+      BIT6: decided = 6;
+      BIT5: decided = 5;
+      BIT4: decided = 4;
+      BIT3: decided = 3;
+      BIT2: decided = 2;
+      BIT1: decided = 1;
+      BIT0: decided = 0;
+      default: decided = -1;
+    endcase
     trial = now;
-    if (at >= FIRST && at <= DECIDED) begin
-      trial[DECIDED - at] = decision;
-      if (at != DECIDED) trial[DECIDED - 4'd1 - at] = 1'b1;
-    end else if (at == LAST) begin
-      trial = 8'b1000_0000;
-    end
+    if (decided == 7) trial = {decision, 7'b100_0000};
+    else if (decided >= 0) begin
+      trial[decided] = decision;
+      if (decided > 0) trial[decided-1] = 1'b1;
+    end else trial = 8'b1000_0000;
     return {trial[6], trial[7], trial[7] | trial[6], trial[5:0]};
   endfunction
 
   // both outcomes are decoded ahead of the decision, so that cmp only selects between them
-  assign ctl_if_one  = next_ctl(phase, word, 1'b1);
-  assign ctl_if_zero = next_ctl(phase, word, 1'b0);
+  assign ctl_if_one  = next_ctl(count, word, 1'b1);
+  assign ctl_if_zero = next_ctl(count, word, 1'b0);
 
   // ctl is registered from cmp, so the dac sees one clock-to-q after the edge, and t3 one gate
   // more. Each decision reaches the dac and the code through one register only: b7 through t2,
   // b6 through t1 while b7 is clear and through the b6 register behind t3 once it is set.
   kairn_clock_gate ctl_gate (
       .clk   (clk),
-      .enable(phase >= FIRST && phase <= LAST),
+      .enable(count[3] | count[2]),
       .gated (ctl_clk)
   );
 
   // held relative to mid-scale, so that every bit resets low; the kit's set flip-flop is about
   // 0.6 ns slower from its clock at the slow corner
-  always_ff @(posedge ctl_clk or negedge reset_n)
-    if (!reset_n) ctl_from_midscale <= 9'd0;
+  always_ff @(posedge ctl_clk or negedge run)
+    if (!run) ctl_from_midscale <= 9'd0;
     else ctl_from_midscale <= (cmp ? ctl_if_one : ctl_if_zero) ^ MIDSCALE;
 
   assign held = ctl_from_midscale ^ MIDSCALE;
   assign ctl = {held[7] & held[8], held[7:0]};
 
-  // output word
+  // output word, and a flag so that valid waits for the first code after enable
   kairn_clock_gate code_gate (
       .clk   (clk),
-      .enable(phase == LAST),
+      .enable(count == LOAD),
       .gated (code_clk)
   );
 
-  always_ff @(posedge code_clk or negedge reset_n)
-    if (!reset_n) code <= 8'd0;
-    else code <= word;
+  always_ff @(posedge code_clk or negedge run)
+    if (!run) begin
+      code   <= 8'd0;
+      loaded <= 1'b0;
+    end else begin
+      code   <= word;
+      loaded <= 1'b1;
+    end
 
 endmodule
