@@ -1,19 +1,20 @@
 kairn model parameters from the core: top-plate steps and comparator offset
 * Frame 0 samples a zero input, then steps the dac from code 0 to code 255 with the comparator in
-* reset; the two top-plate steps give each plate's whole capacitance. Frames 1 to 17 sample dc inputs
-* and make one decision each at code 128; the top-plate difference at the flip is the comparator's
-* offset at its pins. The inputs follow a cubic about a centre, 0.9 mV apart there and 72 mV out at
-* the ends, so that a large offset is still bracketed. The model bench reads the waveforms.
+* reset; the two top-plate steps give each plate's whole capacitance. The frames after it sample
+* dc inputs and make one decision each at code 128; the top-plate difference at the flip is the
+* comparator's offset at its pins. The inputs follow a cubic about a centre, 0.9 mV apart there and
+* 72 mV out at the ends, so that a large offset is still bracketed. The model bench reads the
+* waveforms.
 .include spice/kairn_core.spice
 
-.param tcycle=8.3333n tframe={3*tcycle}
-.param tcmp=4.1667n tedge=100p
-.param ta=2n
-.param tup={ta+2*tcycle+4.5n} tdown={ta+tframe+1n}
+* tcycle, ta, tup and frames come from the model bench, which reads the waveforms by them
+.param tframe={3*tcycle}
+.param tcmp={tcycle/2} tedge=100p
+.param tdown={ta+tframe+1n}
 * the model bench moves the centre onto a coarse bracket and runs again
 .param inputcentre=0
 .param inputscale=0.75m inputbend=0.172
-.csparam tstop={ta+18*tframe+2n}
+.csparam tstop={ta+(frames+1)*tframe+2n}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -22,8 +23,8 @@ xrref vrefsrc vref sky130_fd_pr__res_generic_po w=2 l=2.02
 
 * input: zero in frame 0, then one step a frame at the frame's start, frame j from the centre
 .func sweep(j) {inputcentre + inputscale*j*(1 + inputbend*j*j)}
-binp inpsrc 0 v = {vcm} + 0.5*(time < {ta+tframe} ? 0 : sweep(floor((time - {ta})/{tframe}) - 9))
-binn innsrc 0 v = {vcm} - 0.5*(time < {ta+tframe} ? 0 : sweep(floor((time - {ta})/{tframe}) - 9))
+binp inpsrc 0 v = {vcm} + 0.5*(time < {ta+tframe} ? 0 : sweep(floor((time - {ta})/{tframe}) - {(frames+1)/2}))
+binn innsrc 0 v = {vcm} - 0.5*(time < {ta+tframe} ? 0 : sweep(floor((time - {ta})/{tframe}) - {(frames+1)/2}))
 xrinp inpsrc vinp 0 sky130_fd_pr__res_high_po_1p41 l=3.18
 xrinn innsrc vinn 0 sky130_fd_pr__res_high_po_1p41 l=3.18
 

@@ -1,10 +1,10 @@
 kairn model parameters from the comparator: input noise during integration, an estimate
 * ngspice has no periodic noise analysis, so the StrongARM is frozen in its integration phase and
 * .noise refers the pair's differential drain current to the input. The integrating nodes xa and xb
-* are held at 0.2 V, midway to the 0.4 V where the cross-coupled pmos take over, and outa and outb at
-* ground as in reset; the sources reach the extracted cell's labelled nets by their flattened
+* are held at vhold, midway to the level where the cross-coupled pmos take over, and outa and outb
+* at ground as in reset; the sources reach the extracted cell's labelled nets by their flattened
 * names. A free copy of the cell gives the integration time from its clock edge. The model bench
-* weighs the density with that time's boxcar response.
+* sets vhold and vtop, and weighs the density with that time's boxcar response.
 .options sparse
 
 * supplies, clock high, inputs at the top plates' common mode
@@ -16,8 +16,8 @@ xbclk clksrc 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xdut inp common clk cmp vdd 0 kairn_comparator
 
 * integration phase held, pair current sensed
-vxa xdut.xa 0 0.2
-vxb xdut.xb 0 0.2
+vxa xdut.xa 0 {vhold}
+vxb xdut.xb 0 {vhold}
 vouta xdut.outa 0 0
 voutb xdut.outb 0 0
 hsensea sensea 0 vxa 1k

@@ -1,7 +1,9 @@
-kairn model parameters from the sampling network: 32 held samples of a near-Nyquist sine
-* 4.6875 MHz at -0.5 dBFS, 15 cycles in 32 samples, held on the top plates with the dac at mid-scale
-* and the comparator in reset. The model bench fits the held samples against the input and its slope
-* at each track edge.
+kairn model parameters from the sampling network: held samples of a coherent sine
+* The sine is held on the top plates with the dac at mid-scale and the comparator in reset. The
+* model bench runs the deck once for each of its records and sets the tone (frequency, amplitude as
+* the differential peak), the sample period tsample, the track time ttrack and the run length in
+* conversions. It fits the held samples of one record against the input and its slope at each
+* track edge, and judges the fit on another.
 .include spice/kairn_core.spice
 
 * supplies and reference
@@ -11,13 +13,13 @@ vrefsource refsource 0 {vref}
 xrref refsource vref sky130_fd_pr__res_generic_po w=2 l=2.02
 
 * input through the source resistors
-vsourcep sourcep 0 sin({vcm} 0.42481 4.6875meg)
-vsourcen sourcen 0 sin({vcm} -0.42481 4.6875meg)
+vsourcep sourcep 0 sin({vcm} {amplitude/2} {frequency})
+vsourcen sourcen 0 sin({vcm} {-amplitude/2} {frequency})
 xrsourcep sourcep vinp vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 xrsourcen sourcen vinn vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 
-* track at 10 MS/s, high for the first 25 ns of each 100 ns
-vtrack trackin 0 pulse(0 {vdd} 0 100p 100p 24.9n 100n)
+* track high at the start of each sample period
+vtrack trackin 0 pulse(0 {vdd} 0 100p 100p {ttrack-100p} {tsample})
 xbuftrack trackin vss vss vdd vdd track sky130_fd_sc_hd__buf_2
 
 * comparator clock held low, dac control at mid-scale
@@ -34,12 +36,13 @@ xbufctl8 vss vss vss vdd vdd ctl8 sky130_fd_sc_hd__buf_2
 
 xcore vinp vinn track cmp_clk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp vref vdd vss kairn_core
 
+.csparam tstop={conversions*tsample}
+
 .control
 set num_threads=1
 set filetype=binary
 save v(xcore.topp) v(xcore.topn)
-* three start-up conversions, then 32 held samples at 90 ns of conversions 3 to 34
-tran 1n 3.5u 0 1n
+tran 1n $&tstop 0 1n
 write sampling.raw v(xcore.topp) v(xcore.topn)
 .endc
 .end

@@ -359,6 +359,14 @@ def analyse(directory, segments, corner):
     print(f"model_offset_mv = {pins * 1e3:.4f}")
     print(f"model_difference_lsb = {difference.max()}")
 
+    # distance of each differing input from the model's transition toward the transistors' code
+    differing, largest = measure.transition_distances_lsb(converter.convert, inputs, codes, modelled)
+    for index, code, model_code, distance in differing:
+        print(f"model differs at conversion {index}: transistors {code}, model {model_code}, "
+              f"input {distance:.4f} LSB from the model's transition")
+    print(f"model_differing_codes = {len(differing)}")
+    print(f"model_transition_lsb = {largest:.4f}" + ("" if differing else " (no code differs)"))
+
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"]).resolve()

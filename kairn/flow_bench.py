@@ -88,13 +88,18 @@ def main():
     text = openroad("power.tcl", directory / "power.log", RESULTS=results, LIBERTY=library, ACTIVITY=vcd)
     if number(r"^unannotated\s+(\d+)", text, "annotation count"):
         raise RuntimeError("pins without switching activity, see power.log")
-    clock = number(r"^Clock\s+\S+\s+\S+\s+\S+\s+(\S+)", text, "clock power")
-    total = number(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", text, "total power")
+    groups = {group: number(rf"^{group.capitalize()}\s+\S+\s+\S+\s+\S+\s+(\S+)", text, f"{group} power")
+              for group in ("sequential", "combinational", "clock", "total")}
+    total = groups.pop("total")
     print(f"typical liberty: {Path(library).name}, activity of {CONVERSIONS} conversions of the routed "
           f"netlist, {conversions} codes checked")
     print(f"power_uw = {total * 1e6:.3f}")
-    print(f"clock_power_uw = {clock * 1e6:.3f}")
-    print(f"clock_share_pct = {100 * clock / total:.1f}")
+    for group, value in groups.items():
+        print(f"{group}_power_uw = {value * 1e6:.3f}")
+    print(f"clock_share_pct = {100 * groups['clock'] / total:.1f}")
+    for count in ("clock_buffers", "hold_cells"):
+        found = number(rf"^{count} = (\d+)", text, count.replace("_", " "))
+        print(f"{count} = {found:.0f}")
     cells = number(r"^Design area (\S+) u", text, "design area")
     die = number(r"^die_area_um2 = (\S+)", text, "die area")
     print(f"cell_area_um2 = {cells:.1f}")

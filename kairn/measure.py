@@ -136,3 +136,64 @@ def read_codes(path):
     if not records:
         raise ValueError(f"{path}: no codes")
     return records
+
+
+def transition_distance_lsb(convert, vin, code, toward, reach=1.5, step=1 / 64, tolerance=1e-6):
+    """Distance in LSB from the input vin, where convert reads code, to the nearest input at which
+    its code reaches toward.
+
+    convert maps an array of differential inputs to codes. The input is stepped away from vin on the
+    side of toward, no further than reach LSB for each code between the two, and the first step that
+    reaches toward is bisected against the one before it."""
+    if not math.isfinite(vin):
+        raise ValueError(f"input {vin} is not finite")
+    for value in (code, toward):
+        if value != int(value) or not 0 <= value <= 255:
+            raise ValueError(f"{value} is not a code")
+    if code == toward:
+        raise ValueError(f"codes agree at {code}, there is no transition to find")
+    read = int(np.asarray(convert(np.array([vin])))[0])
+    if read != code:
+        raise ValueError(f"the converter reads {read} at {vin:.6f} V, not {code}")
+
+    direction = 1 if toward > code else -1
+
+    def reached(codes):
+        codes = np.asarray(codes)
+        return codes >= toward if direction > 0 else codes <= toward
+
+    # nearest step that reaches the code
+    count = int(math.ceil(reach * abs(toward - code) / step))
+    grid = vin + direction * LSB * step * np.arange(1, count + 1)
+    hits = np.nonzero(reached(convert(grid)))[0]
+    if hits.size == 0:
+        raise ValueError(f"code {toward} is not reached within {reach * abs(toward - code):g} LSB "
+                         f"of {vin:.6f} V, which reads {code}")
+    first = int(hits[0])
+    inside, outside = (vin if first == 0 else grid[first - 1]), grid[first]
+
+    while abs(outside - inside) > tolerance * LSB:
+        middle = 0.5 * (inside + outside)
+        if reached(convert(np.array([middle])))[0]:
+            outside = middle
+        else:
+            inside = middle
+    return float(abs(0.5 * (inside + outside) - vin) / LSB)
+
+
+def transition_distances_lsb(convert, inputs, codes, modelled, reach=1.5):
+    """(index, code, modelled code, distance in LSB) of every conversion whose modelled code differs,
+    the distance taken from its input to the model's transition toward the code read, and the
+    largest distance, 0 when every code agrees."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes)
+    modelled = np.asarray(modelled)
+    if inputs.ndim != 1 or inputs.size == 0 or codes.shape != inputs.shape or modelled.shape != inputs.shape:
+        raise ValueError("inputs, codes and modelled codes must be equal, non-empty lists")
+    differing = []
+    for index in np.nonzero(codes != modelled)[0]:
+        distance = transition_distance_lsb(convert, float(inputs[index]), int(modelled[index]),
+                                           int(codes[index]), reach)
+        differing.append((int(index), int(codes[index]), int(modelled[index]), distance))
+    largest = max((item[3] for item in differing), default=0.0)
+    return differing, largest

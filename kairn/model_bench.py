@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,27 +14,68 @@ from kairn import convert, measure, model, ngspice, rawfile
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "kairn.toml"
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__and2_1")
-DECKS = ("model_core", "model_sampling", "model_noise")
 
 # core deck timing
 CYCLE = 1e-9 / 0.12
 FRAME = 3 * CYCLE
 START = 2e-9
-CODE_LOW_READ = START + 2 * CYCLE + 4.4e-9
-CODE_HIGH_READ = START + 3 * CYCLE - 0.2e-9
+CODE_UP = START + 2 * CYCLE + 4.5e-9
+CODE_LOW_READ = CODE_UP - 0.1e-9
+CODE_HIGH_READ = START + FRAME - 0.2e-9
 OFFSET_FRAMES = 17
 # a bracket wider than this at the pins is refined by a second sweep about its middle
 FINE_BRACKET = 1.5e-3
 
-# sampling deck stimulus
-SAMPLING_FREQUENCY = 4.6875e6
-SAMPLING_AMPLITUDE = 2 * 0.42481
+# sampling deck timing, three start-up conversions before the record
 SAMPLING_PERIOD = 100e-9
-SAMPLING_RECORD = range(3, 35)
+SAMPLING_TRACK = 25e-9
+SAMPLING_HOLD_READ = 90e-9
+SAMPLING_START = 3
+SAMPLING_SAMPLES = 32
 
-# the comparator's cross-coupled pmos conduct once the integrating nodes pass this level
+# the comparator's cross-coupled pmos conduct once the integrating nodes pass this level; the noise
+# deck holds them midway to it
 INTEGRATION_END = 0.4
+INTEGRATION_HOLD = INTEGRATION_END / 2
 
+
+@dataclass(frozen=True)
+class Record:
+    """A coherent sine record of the sampling deck."""
+    name: str
+    cycles: int
+    dbfs: float
+
+    @property
+    def frequency(self):
+        return self.cycles / (SAMPLING_SAMPLES * SAMPLING_PERIOD)
+
+    @property
+    def amplitude(self):
+        return measure.FULL_SCALE * 10 ** (self.dbfs / 20)
+
+
+# the distortion is fitted on the first record and judged on the second
+FIT_RECORD = Record("fit", 15, -0.5)
+CHECK_RECORD = Record("check", 5, -6.0)
+
+
+def parameters(**values):
+    """A .param line that sets the deck's values."""
+    return ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
+
+
+def core_parameters():
+    return parameters(tcycle=CYCLE, ta=START, tup=CODE_UP, frames=OFFSET_FRAMES)
+
+
+def sampling_parameters(record):
+    return parameters(frequency=record.frequency, amplitude=record.amplitude, tsample=SAMPLING_PERIOD,
+                      ttrack=SAMPLING_TRACK, conversions=SAMPLING_START + SAMPLING_SAMPLES)
+
+
+def noise_parameters(vtop):
+    return parameters(vtop=round(vtop, 4), vhold=INTEGRATION_HOLD)
 
 
 def compose(name, directory, extra="", folder_name=None, replace=None):
@@ -117,16 +159,29 @@ def offset_from_sweep(pins, kept, inputs):
     return offset, abs(pins[last] - pins[first]), 0.5 * (inputs[first] + inputs[last])
 
 
-def read_sampling(folder):
-    """Input and slope at each track edge, and the held top-plate difference 90 ns on."""
+def read_sampling(folder, record):
+    """Input and slope at each track edge of the record, and the held top-plate difference."""
     waves = rawfile.read(folder / "sampling.raw")
-    starts = np.array(SAMPLING_RECORD) * SAMPLING_PERIOD
-    edges = starts + 25e-9
-    held = np.interp(starts + 90e-9, waves["time"], waves["v(xcore.topp)"] - waves["v(xcore.topn)"])
-    angle = 2 * math.pi * SAMPLING_FREQUENCY * edges
-    x = SAMPLING_AMPLITUDE * np.sin(angle)
-    slope = SAMPLING_AMPLITUDE * 2 * math.pi * SAMPLING_FREQUENCY * np.cos(angle)
+    time = waves["time"]
+    starts = (SAMPLING_START + np.arange(SAMPLING_SAMPLES)) * SAMPLING_PERIOD
+    if time[-1] < starts[-1] + SAMPLING_HOLD_READ:
+        raise RuntimeError(f"sampling {record.name}: the run ends at {time[-1] * 1e9:.1f} ns, "
+                           f"before its last held sample")
+    held = np.interp(starts + SAMPLING_HOLD_READ, time, waves["v(xcore.topp)"] - waves["v(xcore.topn)"])
+    angle = 2 * math.pi * record.frequency * (starts + SAMPLING_TRACK)
+    x = record.amplitude * np.sin(angle)
+    slope = record.amplitude * 2 * math.pi * record.frequency * np.cos(angle)
     return x, slope, held
+
+
+def sampling_agreement(fit, check):
+    """Distortion fitted on the fit record alone, and each record's SFDR as simulated and as the
+    fitted model gives it from that record's input; each record is (x, slope, held)."""
+    distortion = model.fit_distortion(*fit)
+    figures = {}
+    for name, (x, slope, held) in (("fit", fit), ("check", check)):
+        figures[name] = (measure.sfdr_db(held), measure.sfdr_db(distortion.held(x, slope)))
+    return distortion, figures
 
 
 def read_noise(folder):
@@ -185,26 +240,34 @@ def main():
     extracted = model.read_table(os.environ["SIGNOFF_NETLIST"])
     vtop = top_common_mode(extracted, vref, vcm)
     convert.kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")
-    folders = [compose("model_core", directory), compose("model_sampling", directory),
-               compose("model_noise", directory, f".param vtop={vtop:.4f}")]
-    ngspice.run_side_by_side(folders, "run.sp", "run.log")
+    core = compose("model_core", directory, core_parameters())
+    records = {record.name: compose("model_sampling", directory, sampling_parameters(record),
+                                    f"model_sampling_{record.name}")
+               for record in (FIT_RECORD, CHECK_RECORD)}
+    noise_folder = compose("model_noise", directory, noise_parameters(vtop))
 
-    step, totals, pins, kept, inputs = read_core(folders[0], extracted, vref, vdd)
+    # the noise deck takes about a second, so it waits for the long decks to keep to three
+    # processes, and goes with the centred core run when there is one
+    ngspice.run_side_by_side([core] + list(records.values()), "run.sp", "run.log")
+    step, totals, pins, kept, inputs = read_core(core, extracted, vref, vdd)
     offset, bracket, middle = offset_from_sweep(pins, kept, inputs)
     centre = 0.0
     if bracket > FINE_BRACKET:
         # the flip fell between coarse frames: once more about the middle of that bracket
         centre = middle
-        again = compose("model_core", directory, folder_name="model_core_centred",
-                        replace={".param inputcentre=0": f".param inputcentre={centre:.6e}"})
-        ngspice.run_side_by_side([again], "run.sp", "run.log")
+        again = compose("model_core", directory, core_parameters(), "model_core_centred",
+                        {".param inputcentre=0": f".param inputcentre={centre:.6e}"})
+        ngspice.run_side_by_side([noise_folder, again], "run.sp", "run.log")
         _, _, pins, kept, inputs = read_core(again, extracted, vref, vdd)
         offset, bracket, _ = offset_from_sweep(pins, kept, inputs)
+    else:
+        ngspice.run_side_by_side([noise_folder], "run.sp", "run.log")
     pattern = "".join("1" if value else "0" for value in kept)
     table = extracted.with_totals(totals)
-    x, slope, held = read_sampling(folders[1])
-    distortion = model.fit_distortion(x, slope, held)
-    frequency, density, integration = read_noise(folders[2])
+    fit = read_sampling(records["fit"], FIT_RECORD)
+    check = read_sampling(records["check"], CHECK_RECORD)
+    distortion, sampling = sampling_agreement(fit, check)
+    frequency, density, integration = read_noise(noise_folder)
     noise = model.comparator_noise_rms(frequency, density, integration)
     converter = model.Converter(table, vref, vcm, temperature, offset, noise, True, distortion)
     alpha = converter.alpha()
@@ -225,12 +288,15 @@ def main():
     print("distortion static terms: " + " ".join(f"{value:.5e}" for value in distortion.static))
     print("distortion slope terms: " + " ".join(f"{value:.5e}" for value in distortion.slope))
 
-    # sampling network alone, the fit against its own simulation
-    simulated = measure.sfdr_db(held)
-    fitted = measure.sfdr_db(distortion.held(x, slope))
-    print(f"sampling_sfdr_db = {simulated:.2f}")
-    print(f"sampling_sfdr_model_db = {fitted:.2f}")
-    print(f"sampling_sfdr_difference_db = {abs(fitted - simulated):.2f}")
+    # sampling network alone; the row judges the model on the record it was not fitted to
+    for record in (FIT_RECORD, CHECK_RECORD):
+        simulated, predicted = sampling[record.name]
+        print(f"sampling_{record.name}_sfdr_db = {simulated:.2f}")
+        print(f"sampling_{record.name}_sfdr_model_db = {predicted:.2f}")
+    simulated, predicted = sampling["fit"]
+    print(f"sampling_fit_sfdr_difference_db = {abs(predicted - simulated):.2f}")
+    simulated, predicted = sampling["check"]
+    print(f"sampling_sfdr_difference_db = {abs(predicted - simulated):.2f}")
 
     # aperture delay is a pure delay of a sine, and incomplete dac settling is bounded by its own
     # row at 0.1 LSB; neither enters the model

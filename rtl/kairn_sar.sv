@@ -62,10 +62,10 @@ module kairn_sar (
       BIT1:    count_next = BIT0;
       BIT0:    count_next = LOAD;
       LOAD:    count_next = TRACK0;
-      // unused codes pass through a state that returns the dac to mid-scale, and rejoin after
-      // TRACK0, so that no code is loaded and no stale code is strobed
-      4'b0010: count_next = 4'b0110;
-      default: count_next = TRACK1;
+      // unused codes rejoin through 0010, a first track cycle without valid, so that no code is
+      // loaded and no stale code is strobed; the dac returns to mid-scale on the way
+      4'b0010: count_next = TRACK1;
+      default: count_next = 4'b0010;
     endcase
 
   // the counter holds TRACK0 until run rises, and run changes only while it holds
@@ -84,7 +84,8 @@ module kairn_sar (
   assign word = {held[7], held[7] ? held[8] : held[6], held[5:0]};
 
   // the decision of a state is kept and the next bit tried at its closing edge; the final word
-  // stays on the dac through LOAD, after which the dac returns to mid-scale
+  // stays on the dac through LOAD, after which the dac returns to mid-scale, as it does from
+  // every unused code
   function automatic logic [8:0] next_ctl(input logic [3:0] at, input logic [7:0] now,
                                           input logic decision);
     logic [7:0] trial;
@@ -118,7 +119,7 @@ module kairn_sar (
   // b6 through t1 while b7 is clear and through the b6 register behind t3 once it is set.
   kairn_clock_gate ctl_gate (
       .clk   (clk),
-      .enable(count[3] | count[2]),
+      .enable(count[3] | count[2] | (count[1] & ~count[0])),
       .gated (ctl_clk)
   );
 

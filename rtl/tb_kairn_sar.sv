@@ -103,6 +103,7 @@ module tb_kairn_sar;
   endtask
 
   int seed = 17;
+  logic [3:0] UNUSED[4] = '{4'b0010, 4'b0101, 4'b0110, 4'b0111};
 
   initial begin
     repeat (3) @(posedge clk);
@@ -134,8 +135,28 @@ module tb_kairn_sar;
       convert(-0.9 + 1.8 * $dist_uniform(seed, 0, 100000) / 100000.0);
     end
 
+    // each unused counter code deposited after three decisions near the top of the range and in
+    // the load cycle; the conversion under way is lost, and the counter must be sampling again
+    // within one conversion, with the dac back at mid-scale for the next input just above it
+    foreach (UNUSED[index]) for (int at = 3; at <= 8; at += 5) begin
+      int deposited;
+      wait (track === 1'b1);
+      vin = 0.8;
+      @(negedge track);
+      repeat (at) @(posedge clk);
+      #1.0 dut.count = UNUSED[index];
+      deposited = cycle;
+      if (queue.size() != 1) fail($sformatf("%0d samples under way at an upset", queue.size()));
+      queue.delete();
+      vin = 0.05 + 0.1 * $dist_uniform(seed, 0, 100000) / 100000.0;
+      @(negedge track);
+      if (cycle - deposited > 12)
+        fail($sformatf("sampling again %0d cycles after code %b", cycle - deposited, UNUSED[index]));
+      repeat (8) @(posedge clk);
+    end
+
     repeat (14) @(posedge clk);
-    if (conversions < 8 + 256 + 200 + 24) fail($sformatf("only %0d conversions judged", conversions));
+    if (conversions < 8 + 256 + 200 + 24 + 2 * $size(UNUSED)) fail($sformatf("only %0d conversions judged", conversions));
     if (queue.size() != 0) fail($sformatf("%0d samples never read out", queue.size()));
     $display("conversions = %0d", conversions);
     $display("failures = %0d", failures);

@@ -1,9 +1,11 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kairn import measure, model
+from kairn import measure, model, model_bench
 
 CASES = "tests/cases"
 WEIGHTS = [1, 2, 4, 8, 16, 32, 64, 64, 64, 1]
@@ -116,3 +118,144 @@ def test_linearity_does_not_see_a_large_offset():
         dnl, inl = quiet(table, offset).linearity()
         assert np.abs(dnl).max() < 1e-9
         assert np.abs(inl).max() < 1e-9
+
+
+# sampling records of the model bench
+
+def record_samples(record, held_of_x, slope_term=0.0):
+    """x, slope and held samples of a bench record for a held value given as a function of x."""
+    starts = (model_bench.SAMPLING_START + np.arange(model_bench.SAMPLING_SAMPLES)) * model_bench.SAMPLING_PERIOD
+    angle = 2 * math.pi * record.frequency * (starts + model_bench.SAMPLING_TRACK)
+    x = record.amplitude * np.sin(angle)
+    slope = record.amplitude * 2 * math.pi * record.frequency * np.cos(angle)
+    return x, slope, held_of_x(x) + slope_term * slope
+
+
+def test_records_are_the_coherent_tones_of_the_row():
+    fit, check = model_bench.FIT_RECORD, model_bench.CHECK_RECORD
+    assert fit.frequency == pytest.approx(4.6875e6)
+    assert check.frequency == pytest.approx(1.5625e6)
+    assert fit.amplitude == pytest.approx(0.84966, abs=1e-5)
+    assert check.amplitude == pytest.approx(0.45107, abs=1e-5)
+    for record in (fit, check):
+        assert math.gcd(record.cycles, model_bench.SAMPLING_SAMPLES) == 1
+
+
+def test_a_cubic_fitted_on_one_record_predicts_the_other():
+    # held = -0.6 x + 4e-3 x^3; the third harmonic falls by 20 log10(A^2) between the records
+    cubic = lambda x: -0.6 * x + 4e-3 * x ** 3
+    fit = record_samples(model_bench.FIT_RECORD, cubic, 1e-10)
+    check = record_samples(model_bench.CHECK_RECORD, cubic, 1e-10)
+    _, figures = model_bench.sampling_agreement(fit, check)
+
+    amplitude = model_bench.CHECK_RECORD.amplitude
+    expected = 20 * math.log10((0.6 * amplitude - 0.75 * 4e-3 * amplitude ** 3) / (0.25 * 4e-3 * amplitude ** 3))
+    simulated, predicted = figures["check"]
+    assert simulated == pytest.approx(expected, abs=0.01)
+    assert predicted == pytest.approx(expected, abs=0.01)
+    assert figures["fit"][1] == pytest.approx(figures["fit"][0], abs=0.01)
+
+
+def test_a_fifth_order_term_misses_on_the_check_record():
+    # the fit reads x^5 as x^3, so it foresees too large a third harmonic at -6 dBFS
+    quintic = lambda x: -0.6 * x + 4e-3 * x ** 5
+    fit = record_samples(model_bench.FIT_RECORD, quintic)
+    check = record_samples(model_bench.CHECK_RECORD, quintic)
+    _, figures = model_bench.sampling_agreement(fit, check)
+    simulated, predicted = figures["check"]
+    assert simulated - predicted > 3
+    assert figures["fit"][1] == pytest.approx(figures["fit"][0], abs=0.01)
+
+
+def test_the_fit_does_not_see_the_check_record():
+    cubic = lambda x: -0.6 * x + 4e-3 * x ** 3
+    fit = record_samples(model_bench.FIT_RECORD, cubic)
+    check = record_samples(model_bench.CHECK_RECORD, cubic)
+    spoilt = (check[0], check[1], check[2] + 1e-2 * check[0] ** 2)
+    first, figures = model_bench.sampling_agreement(fit, check)
+    second, spoilt_figures = model_bench.sampling_agreement(fit, spoilt)
+    assert first == second
+    assert spoilt_figures["check"][1] == figures["check"][1]
+    assert spoilt_figures["check"][0] < figures["check"][0] - 10
+
+
+def write_raw(path, time, vectors):
+    names = ["time"] + list(vectors)
+    header = ["Title: case", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.column_stack([time] + list(vectors.values())).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
+
+
+def held_run(folder, record, end):
+    """A sampling.raw whose plate difference is -0.6 times the input at the track edge, 65 ns
+    after that edge."""
+    folder.mkdir(exist_ok=True)
+    time = np.arange(0, end, 0.1e-9)
+    lag = model_bench.SAMPLING_HOLD_READ - model_bench.SAMPLING_TRACK
+    difference = -0.6 * record.amplitude * np.sin(2 * math.pi * record.frequency * (time - lag))
+    write_raw(folder / "sampling.raw", time, {"v(xcore.topp)": 0.3 + difference / 2,
+                                              "v(xcore.topn)": 0.3 - difference / 2})
+    return folder
+
+
+def test_the_held_samples_of_a_known_run(tmp_path):
+    record = model_bench.CHECK_RECORD
+    x, slope, held = model_bench.read_sampling(held_run(tmp_path / "run", record, 3.6e-6), record)
+    assert x.size == 32
+    first = 2 * math.pi * record.frequency * 325e-9
+    assert x[0] == pytest.approx(record.amplitude * math.sin(first), rel=1e-9)
+    assert slope[0] == pytest.approx(record.amplitude * 2 * math.pi * record.frequency * math.cos(first),
+                                     rel=1e-9)
+    assert held == pytest.approx(-0.6 * x, abs=1e-4)
+
+
+def test_a_run_that_stops_short_fails(tmp_path):
+    record = model_bench.FIT_RECORD
+    with pytest.raises(RuntimeError):
+        model_bench.read_sampling(held_run(tmp_path / "run", record, 3.3e-6), record)
+
+
+def test_a_missing_or_garbled_run_fails(tmp_path):
+    record = model_bench.FIT_RECORD
+    with pytest.raises(OSError):
+        model_bench.read_sampling(tmp_path, record)
+    (tmp_path / "sampling.raw").write_text("Title: case\nNo. Points: 3\n")
+    with pytest.raises(ValueError):
+        model_bench.read_sampling(tmp_path, record)
+
+
+# decks of the model bench
+
+DECK_PARAMETERS = {
+    "model_core": model_bench.core_parameters(),
+    "model_sampling": model_bench.sampling_parameters(model_bench.CHECK_RECORD),
+    "model_noise": model_bench.noise_parameters(0.5471),
+}
+
+
+@pytest.mark.parametrize("name", sorted(DECK_PARAMETERS))
+def test_the_bench_sets_each_deck_value_once(name, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    line = DECK_PARAMETERS[name]
+    names = [pair.split("=")[0] for pair in line.split()[1:]]
+    own = Path(f"bench/{name}.sp").read_text().splitlines()
+    defined = {found for text in own if text.startswith((".param", ".csparam"))
+               for found in re.findall(r"(\w+)\s*=", text)}
+    assert not defined & set(names)
+
+    deck = (model_bench.compose(name, tmp_path, line) / "run.sp").read_text().splitlines()
+    assert deck[0] == own[0] and not deck[0].startswith("*")
+    assert line in deck
+    body = "\n".join(own[1:])
+    for parameter in names:
+        assert re.search(rf"\b{parameter}\b", body), parameter
+
+
+def test_parameter_lines_carry_the_bench_values():
+    assert model_bench.core_parameters() == ".param tcycle=8.33333333e-09 ta=2e-09 tup=2.31666667e-08 frames=17"
+    assert model_bench.noise_parameters(0.54712) == ".param vtop=0.5471 vhold=0.2"
+    assert model_bench.CODE_LOW_READ == pytest.approx(23.0667e-9, abs=1e-13)
+    assert model_bench.CODE_HIGH_READ == pytest.approx(26.8e-9, abs=1e-13)
