@@ -547,8 +547,56 @@ Logic power
       228.9 µW, clock 62.6 µW, which the flow bench read again in the .ci/run of commits 5da14f9
       and cea1bfa.
 
-   power_logic's 300 µW is met. With the convert bench's 76.2 µW of analog power at tt in the
-   .ci/run of commit cea1bfa, the goal on total power reads 305.1 µW against 300 µW. The clock
-   pins and the tree's fixed three buffers a net hold most of the logic's power, which sizing
-   cannot reach, and the hold buffers that the gated ctl clock's skew needs add about 10 µW, so
-   the goal stays open with these records in the pending list.
+   power_logic's 300 µW was met, but with the convert bench's 76.2 µW of analog power at tt in the
+   .ci/run of commit cea1bfa the goal on total power read 305.1 µW against 300 µW. The clock pins
+   and the tree's three buffers a net held most of the logic's power, which sizing cannot reach.
+
+   The sequencer and the tree were then changed. Each attempt below is one run of the flow bench
+   (``python3 -m kairn.flow_bench``) on a copy of the working tree, with the same checks of every
+   code over 64 conversions.
+
+   6. A four-flop Gray counter in place of the binary phase counter and the registered track,
+      compare and valid, the tree unchanged: 194.5 µW, clock 59.4 µW, every slack met.
+   7. The tree's buffers removed in the post-tree hook: 146.6 µW, clock 21.1 µW, with setup at the
+      slow corner missed by 0.054 ns on ctl8 (Clock gate drive without a buffer). This run also
+      lost its input buffers (remove_buffers given a list).
+   8. As 7 with the kit's dlclkp_2 as both gates: 146.0 µW, with setup missed by 0.179 ns on track
+      (Track through the decode).
+   9. One buffer a net, the leaves removed and the roots kept, with track decoded from two counter
+      bits and run: 158.3 µW (sequential 83.0, combinational 35.9, clock 39.4), setup at the slow
+      corner 0.095 ns, hold at the fast corner 0.114 ns, three clock buffers and one hold cell.
+
+   Two variants of 9 read less and were not taken. With no buffer at all and dlclkp_2 gates the
+   logic read 140.1 µW, but the clock port then drives the nine sinks of the main clock itself, so
+   the tile's driver pays that net's switching and the figure leaves it out. With a root on the
+   main clock alone and dlclkp_2 driving each gated net it read 155.7 µW, 2.6 µW under 9, for a
+   tree that departs from the plan's one buffer a net. Attempt 9 is the design, and the flow bench
+   of the final .ci/run gives its figures.
+
+Track through the decode
+   With the Gray counter, track was first decoded exactly (run and the three track codes, leaving
+   the unused 0010 out), which synthesis built as three gate levels into the array's 30 fF. At the
+   slow corner it missed the 1.6 ns port budget by 0.18 ns. The unused codes now rejoin the
+   sequence through 0010 as a first track cycle that strobes no valid, so track is run with the
+   top two counter bits clear, one gate, and the ctl gate is also enabled in 0010 so that the DAC
+   is back at mid-scale before the next decision.
+
+Clock gate drive without a buffer
+   With every tree buffer removed, dlclkp_1 drove the nine ctl registers directly with a 0.61 ns
+   slew at the slow corner, and the registers' clock-to-output delay grew until ctl8 missed by
+   0.054 ns. With the root buffer kept after each gate the slew is sharp again.
+
+remove_buffers given a list
+   The hook first passed the list from get_cells to remove_buffers as one argument. The command
+   did not find an instance of that name and removed every buffer in the design, 22 of them with
+   the input buffers, and said only that it had removed 22. The list is now expanded into separate
+   arguments, and the flow bench prints the count of clock buffers left.
+
+Unused counter codes in the logic bench
+   The first unused-code case deposited each code once, at a fixed cycle of a random conversion.
+   Run against a copy of the RTL in which 0010 skipped the return to mid-scale, it still passed,
+   because the aborted word happened to steer the next first decision the same way. The case now
+   aborts a conversion of 0.8 V after three decisions and in its load cycle, and converts an input
+   just above mid-scale next, so a DAC left off mid-scale reads a wrong code. Copies with a counter
+   that locks in an unused code, or returns straight to TRACK0 and strobes a stale code, also
+   fail.

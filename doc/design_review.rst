@@ -8,7 +8,10 @@ to R16 come from a second reading of the fixed plan, also by hand, with no simul
 C1 to C4 come from the clean-clone run of the first cut that converts on the schematic, and from
 single-bench runs of a scratch copy of it. Findings D1 to D4 come from a reading of the drawn and
 extracted core: its extracted netlists, layouts, benches, Makefile and layout scripts, with the DAC
-weights recomputed from kairn_cdac's extraction.
+weights recomputed from kairn_cdac's extraction. Findings E1 to E6 come from a reading of the
+routed logic and the model, with the logic's power read instance by instance from the flow's own
+power session, and F1 to F4 from a reading of the revised plan for power, logic and the whole
+macro.
 
 "Built now" names the test or run of the current tree that covers a finding. "Later" names the
 part of the work that will cover it; those parts stand in the pending list.
@@ -249,3 +252,75 @@ part of the work that will cover it; those parts stand in the pending list.
        of the DAC's driver column stay in its script.
      - Built now: the three blocks' GDS before and after the change, flattened and XORed layer by
        layer with KLayout, were identical, and each block's configuration passed DRC and LVS.
+   * - E1
+     - Total supply power read 305.12 µW at tt against the specification's 300 µW, 76.23 µW analog
+       and 228.885 µW of routed logic. The logic's power went to 26 reset flip-flops (107 µW), a
+       clock tree of three buffers on each of its three nets (50.3 µW), the binary phase counter's
+       half adders (14.0 µW), five hold cells (10.2 µW) and the two clock gates (9.7 µW).
+     - critical
+     - A four-flop Gray-coded sequencer with track and valid decoded from it and run, a loaded flag
+       beside the code, and one buffer on each clock net, the tree builder's leaves removed in the
+       flow's post-tree hook (design notes, Logic power).
+     - Built now: goal total_power_uw, and the flow bench's power by group and its counts of clock
+       buffers and hold cells.
+   * - E2
+     - sampling_model_agreement fitted seven terms to the same 32 samples of one tone that it was
+       judged on, so harmonics 2 and 3 came back exactly and the row could not fail.
+     - major
+     - The distortion is fitted on the 4.6875 MHz, −0.5 dBFS record and judged on a second
+       simulation of 1.5625 MHz at −6 dBFS (design notes, Sampling fit and its agreement row).
+     - Built now: row sampling_model_agreement on the second record at every corner.
+   * - E3
+     - comparator_offset had only a max, so the mean less 3 sigma (−23.8 mV) was never held.
+     - minor
+     - min = −29 mV beside max = 29 mV, with the same reason.
+     - Built now: row comparator_offset, both lines, over 16 mismatch samples.
+   * - E4
+     - The datasheet's area table and the macro's area were typed.
+     - minor
+     - kairn/datasheet.py writes the area table from the blocks' own runs and the flow bench's
+       figures. The macro's area stays the sum of its parts until the macro is drawn.
+     - Built now: tests/test_datasheet.py (known sums, a missing block, a garbled report). Later:
+       the drawn macro's own area.
+   * - E5
+     - model_agreement read 1 LSB, its limit, at every corner, which says nothing of how near the
+       model sits to the transistors.
+     - minor
+     - The convert bench prints the count of differing codes and, for each, the distance of the
+       transistors' sampled input from the model's transition toward their code. The largest is
+       printed as model_transition_lsb, with no row.
+     - Built now: convert bench at every corner, and tests/test_model_transition.py.
+   * - F1
+     - The counter clears to its first state while enable is low, and that state is a track state,
+       so a plain decode would hold track high all through reset and raise it mid-conversion after
+       an enable drop, and the bootstrap capacitors would never charge (the case of R6).
+     - major
+     - track and valid are decoded with run, the release synchroniser's output, which changes only
+       while the counter holds. compare is the counter's top flip-flop, low in the cleared state.
+       valid also waits for the loaded flag, so it never rises before the first code.
+     - Built now: the logic bench's checks while enable is low, its enable drops at every phase and
+       its unused-code deposits; the reset test; the convert bench's first conversion after the
+       supply ramp and its enable drop.
+   * - F2
+     - The plan's lines for flip-flops and the clock tree were below their floors (each flip-flop
+       clocked every cycle costs at least 4.8 µW), and a six-flop Johnson counter left no margin
+       under 240 µW.
+     - major
+     - A four-flop Gray count, so only the synchroniser and the counter are clocked every cycle.
+     - Built now: the flow bench's sequential and clock groups, and goal total_power_uw.
+   * - F3
+     - A LEF written from the drawn layers obstructs only met3 and met4 over the strips, so a tile
+       wire on met5 over a top plate could couple about 0.2 fF, one LSB at the comparator.
+     - major
+     - The whole macro's LEF obstructs met1 to met5 over the DAC, the comparator and the top-plate
+       wires, and a test reads the written LEF for met5.
+     - Later: the whole macro, which stands in the pending list.
+   * - F4
+     - A ctl wire two tracks from a top-plate wire couples 45 to 56 aF/µm, so 2 µm gives 0.1 fF and
+       moves one plate by half an LSB, an error that neither the model nor a few dc inputs see.
+     - major
+     - The whole macro's extraction is held to at most 0.02 fF from any switching net to either
+       top plate, and the ctl wires enter the driver column away from the top-plate pins or
+       between vss guards.
+     - Later: the whole macro, which stands in the pending list.
+

@@ -53,7 +53,8 @@ def logic_delays(process, vdd, temperature):
         inverter = liberty.arc_delay_ns(path, "sky130_fd_sc_hd__inv_1", "Y", "A", slew, load)
         and_gate = liberty.arc_delay_ns(path, "sky130_fd_sc_hd__and2_1", "X", "A", slew, load)
         found = {
-            "track": clock_to_q,
+            # track is decoded from the counter and run through one gate
+            "track": clock_to_q + and_gate,
             # the ctl register sits behind its clock gate, and t3 takes one gate more
             "ctl": clock_gate + clock_to_q,
             "ctl8": clock_gate + clock_to_q + and_gate,
