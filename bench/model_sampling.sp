@@ -38,9 +38,12 @@ xcore vinp vinn track cmp_clk ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 cmp v
 
 .csparam tstop={conversions*tsample}
 
+* reltol is tightened from the header's 1e-4 because the check record's third harmonic is only a
+* few microvolts, and at 1e-4 its simulated level is off by more than 2 dB
 .control
 set num_threads=1
 set filetype=binary
+option reltol=1e-6
 save v(xcore.topp) v(xcore.topn)
 tran 1n $&tstop 0 1n
 write sampling.raw v(xcore.topp) v(xcore.topn)

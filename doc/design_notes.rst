@@ -436,14 +436,25 @@ Comparator noise estimate
 Sampling fit and its agreement row
    The first sampling deck ran its transient with a 100 ps step bound, which ngspice keeps as the
    largest step, and had not finished after three minutes at tt. It now bounds the step at 1 ns as
-   the sampling bench does. Its record is 32 held samples of a coherent 4.6875 MHz sine, and the
-   fit has seven terms (constant, x, x², x³ and the slope times 1, x and x²). For one coherent
-   tone those seven terms span exactly the DC, fundamental, second and third harmonic bins, so the
-   fitted record holds the simulated record's content in those bins and nothing else. The
-   sampling_model_agreement row therefore reads 0 dB whenever the largest spur is the second or
-   third harmonic, as at every corner here; it would read more if a higher harmonic or the
-   simulator's own error set the simulated SFDR. A static polynomial alone fits the third
-   harmonic of a delay that depends on the input as zero, which the model's test shows.
+   the sampling bench does. Its record is 32 held samples of a coherent 4.6875 MHz sine. The
+   first fit had seven terms (constant, x, x², x³ and the slope times 1, x and x²), which for one
+   coherent tone span exactly the DC, fundamental, second and third harmonic bins. The
+   sampling_model_agreement row, judged on that same record, therefore read 0 dB whenever the
+   largest spur was the second or third harmonic, as at every corner, and could not fail (review
+   finding E2).
+
+   The row is now judged on a second record, 32 held samples of 1.5625 MHz at −6 dBFS, which the
+   fit never sees. With the seven-term fit it read 0.23 dB at tt, 2.98 dB at ff_hot and 3.33 dB at
+   ss_cold, a miss, in single model bench runs. The check record's third harmonic lies near
+   −98 dBc, a few microvolts, and at the header's reltol of 1e-4 the simulated level was off by
+   2.4 dB at ss_cold against runs at 1e-6 and 1e-7, which agree to 0.02 dB. A fit with fifth-order
+   terms on the same 1e-4 records read up to 3.52 dB at ff_hot, because the extra terms fitted
+   numerical spurs near −105 dBc. The sampling deck now runs both records at reltol 1e-6, and the
+   fit has eleven terms (x⁴, x⁵ and the slope times x³ and x⁴ added), which the fit record's fourth
+   and fifth harmonics identify. In single runs the row then read 0.03 dB at tt, 0.01 dB at
+   ss_cold, 0.46 dB at ss_hot and 0.04 dB at ff_hot. The seven-term fit of those accurate records,
+   refitted outside the bench, reads 0.25 to 0.72 dB, so the tolerance was the larger fault. Every
+   other bench keeps the header's 1e-4, and none of them judges a figure near −100 dBc.
 
 Model linearity ramp
    The model finds its transitions from the code density of a ramp that reached four codes past

@@ -268,7 +268,9 @@ part of the work that will cover it; those parts stand in the pending list.
        judged on, so harmonics 2 and 3 came back exactly and the row could not fail.
      - major
      - The distortion is fitted on the 4.6875 MHz, −0.5 dBFS record and judged on a second
-       simulation of 1.5625 MHz at −6 dBFS (design notes, Sampling fit and its agreement row).
+       simulation of 1.5625 MHz at −6 dBFS. The fit has fifth-order terms, and both records run
+       at reltol 1e-6, since at 1e-4 the judged record's third harmonic was off by 2.4 dB (design
+       notes, Sampling fit and its agreement row).
      - Built now: row sampling_model_agreement on the second record at every corner.
    * - E3
      - comparator_offset had only a max, so the mean less 3 sigma (−23.8 mV) was never held.

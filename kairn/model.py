@@ -81,40 +81,60 @@ def read_table(path, cell="kairn_cdac"):
     return table
 
 
+STATIC_ORDER = 5
+SLOPE_ORDER = 4
+
+
 @dataclass
 class Distortion:
     """Sampling error as a polynomial in the input x and its slope dx/dt.
 
-    error = (a2 x^2 + a3 x^3 + dx/dt (b1 x + b2 x^2)) / a1, the static terms and the terms of an
-    input-dependent delay. The constant, the gain and the fixed delay b0 are not distortion."""
-    static: tuple = (0.0, 1.0, 0.0, 0.0)
-    slope: tuple = (0.0, 0.0, 0.0)
+    error = (a2 x^2 + a3 x^3 + a4 x^4 + a5 x^5 + dx/dt (b1 x + b2 x^2 + b3 x^3 + b4 x^4)) / a1, the
+    static terms and the terms of an input-dependent delay. The constant, the gain and the fixed
+    delay b0 are not distortion."""
+    static: tuple = (0.0, 1.0, 0.0, 0.0, 0.0, 0.0)
+    slope: tuple = (0.0, 0.0, 0.0, 0.0, 0.0)
 
     def error(self, x, slope):
-        a0, a1, a2, a3 = self.static
-        b0, b1, b2 = self.slope
-        return (a2 * x ** 2 + a3 * x ** 3 + slope * (b1 * x + b2 * x ** 2)) / a1
+        a0, a1, a2, a3, a4, a5 = self.static
+        b0, b1, b2, b3, b4 = self.slope
+        return (a2 * x ** 2 + a3 * x ** 3 + a4 * x ** 4 + a5 * x ** 5
+                + slope * (b1 * x + b2 * x ** 2 + b3 * x ** 3 + b4 * x ** 4)) / a1
 
     def held(self, x, slope):
         """The fitted held value itself, gain, offset and fixed delay included."""
-        a0, a1, a2, a3 = self.static
-        b0, b1, b2 = self.slope
-        return a0 + a1 * x + a2 * x ** 2 + a3 * x ** 3 + slope * (b0 + b1 * x + b2 * x ** 2)
+        a0, a1, a2, a3, a4, a5 = self.static
+        b0, b1, b2, b3, b4 = self.slope
+        return (a0 + a1 * x + a2 * x ** 2 + a3 * x ** 3 + a4 * x ** 4 + a5 * x ** 5
+                + slope * (b0 + b1 * x + b2 * x ** 2 + b3 * x ** 3 + b4 * x ** 4))
 
 
-def fit_distortion(x, slope, held, with_slope=True):
-    """Least-squares fit of held samples against the input and its slope at the sampling edge."""
+def fit_distortion(x, slope, held, with_slope=True, static_order=STATIC_ORDER, slope_order=SLOPE_ORDER):
+    """Least-squares fit of held samples against the input and its slope at the sampling edge.
+
+    One tone gives each harmonic a term in phase and a term in quadrature, so the full orders
+    reproduce the record's harmonics up to the fifth exactly. Terms above the orders asked for
+    stay at zero."""
+    if not (1 <= static_order <= STATIC_ORDER and 0 <= slope_order <= SLOPE_ORDER):
+        raise ValueError(f"orders {static_order} and {slope_order} exceed the model's "
+                         f"{STATIC_ORDER} and {SLOPE_ORDER}")
     x, slope, held = (np.asarray(value, dtype=float) for value in (x, slope, held))
-    columns = [np.ones_like(x), x, x ** 2, x ** 3]
+    columns = [x ** k for k in range(static_order + 1)]
     if with_slope:
-        columns += [slope, slope * x, slope * x ** 2]
+        columns += [slope * x ** k for k in range(slope_order + 1)]
     matrix = np.column_stack(columns)
     if matrix.shape[0] <= matrix.shape[1]:
         raise ValueError(f"{matrix.shape[0]} samples for {matrix.shape[1]} terms")
     scale = np.abs(matrix).max(axis=0)
     coefficients = np.linalg.lstsq(matrix / scale, held, rcond=None)[0] / scale
-    slope_terms = tuple(coefficients[4:]) if with_slope else (0.0, 0.0, 0.0)
-    return Distortion(tuple(coefficients[:4]), slope_terms)
+
+    static_terms = np.zeros(STATIC_ORDER + 1)
+    slope_terms = np.zeros(SLOPE_ORDER + 1)
+    static_terms[:static_order + 1] = coefficients[:static_order + 1]
+    if with_slope:
+        slope_terms[:slope_order + 1] = coefficients[static_order + 1:]
+    return Distortion(tuple(float(value) for value in static_terms),
+                      tuple(float(value) for value in slope_terms))
 
 
 @dataclass

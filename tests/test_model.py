@@ -156,15 +156,49 @@ def test_a_cubic_fitted_on_one_record_predicts_the_other():
     assert figures["fit"][1] == pytest.approx(figures["fit"][0], abs=0.01)
 
 
-def test_a_fifth_order_term_misses_on_the_check_record():
-    # the fit reads x^5 as x^3, so it foresees too large a third harmonic at -6 dBFS
-    quintic = lambda x: -0.6 * x + 4e-3 * x ** 5
-    fit = record_samples(model_bench.FIT_RECORD, quintic)
-    check = record_samples(model_bench.CHECK_RECORD, quintic)
-    _, figures = model_bench.sampling_agreement(fit, check)
+def fifth_order_records():
+    """Fit and check records of a held value with fifth-order terms, static and in the slope:
+    -0.6 x + 2e-3 x^3 + 3e-3 x^5 + dx/dt (1e-10 + 4e-12 x^2 + 6e-12 x^4)."""
+    def held(record):
+        x, slope, value = record_samples(record, lambda x: -0.6 * x + 2e-3 * x ** 3 + 3e-3 * x ** 5)
+        return x, slope, value + slope * (1e-10 + 4e-12 * x ** 2 + 6e-12 * x ** 4)
+
+    return held(model_bench.FIT_RECORD), held(model_bench.CHECK_RECORD)
+
+
+def test_fifth_order_terms_fitted_on_one_record_predict_the_other():
+    fit, check = fifth_order_records()
+    distortion, figures = model_bench.sampling_agreement(fit, check)
+    assert distortion.static == pytest.approx((0, -0.6, 0, 2e-3, 0, 3e-3), abs=1e-9)
+    assert distortion.slope == pytest.approx((1e-10, 0, 4e-12, 0, 6e-12), abs=1e-15)
     simulated, predicted = figures["check"]
-    assert simulated - predicted > 3
+    assert predicted == pytest.approx(simulated, abs=0.01)
     assert figures["fit"][1] == pytest.approx(figures["fit"][0], abs=0.01)
+
+
+def test_a_cubic_model_misses_the_fifth_order_on_the_check_record():
+    # the cubic fit reads x^5 as x^3, so it foresees too large a third harmonic at -6 dBFS
+    fit, check = fifth_order_records()
+    cubic = model.fit_distortion(*fit, static_order=3, slope_order=2)
+    assert cubic.static[4:] == (0.0, 0.0) and cubic.slope[3:] == (0.0, 0.0)
+    assert measure.sfdr_db(cubic.held(*fit[:2])) == pytest.approx(measure.sfdr_db(fit[2]), abs=0.01)
+    assert measure.sfdr_db(check[2]) - measure.sfdr_db(cubic.held(*check[:2])) > 3
+
+
+def test_the_error_leaves_out_offset_gain_and_fixed_delay():
+    distortion = model.Distortion((0.1, 2.0, 0.0, 0.0, 0.0, 0.4), (1e-9, 0.0, 0.0, 0.0, 3e-12))
+    x = np.linspace(-0.9, 0.9, 7)
+    slope = np.full_like(x, 2e7)
+    assert distortion.error(x, slope) == pytest.approx((0.4 * x ** 5 + slope * 3e-12 * x ** 4) / 2.0)
+    held = 0.1 + 2.0 * x + 0.4 * x ** 5 + slope * (1e-9 + 3e-12 * x ** 4)
+    assert distortion.held(x, slope) == pytest.approx(held)
+
+
+@pytest.mark.parametrize("orders", [(6, 4), (5, 5), (0, 2)])
+def test_orders_outside_the_model_fail(orders):
+    fit, _ = fifth_order_records()
+    with pytest.raises(ValueError):
+        model.fit_distortion(*fit, static_order=orders[0], slope_order=orders[1])
 
 
 def test_the_fit_does_not_see_the_check_record():
@@ -252,6 +286,14 @@ def test_the_bench_sets_each_deck_value_once(name, tmp_path, monkeypatch):
     body = "\n".join(own[1:])
     for parameter in names:
         assert re.search(rf"\b{parameter}\b", body), parameter
+
+
+def test_the_sampling_deck_tightens_its_tolerance_before_the_run():
+    control = Path("bench/model_sampling.sp").read_text().split(".control", 1)[1].splitlines()
+    tran = next(index for index, line in enumerate(control) if line.startswith("tran "))
+    tolerances = [float(found) for line in control[:tran]
+                  for found in re.findall(r"^option\b.*\breltol=(\S+)", line)]
+    assert tolerances and tolerances[-1] <= 1e-6
 
 
 def test_parameter_lines_carry_the_bench_values():
