@@ -494,6 +494,40 @@ Bootstrap stress at the crossing of slow devices and a high supply
    (0.1749 LSB in that run). The largest voltages now sit within 3 mV of the row at the crossing
    and 6 mV at ff_hot, on the follower, the reset against the bottom plate and the phase logic.
 
+Pull-ups of the small weights
+   The drivers' lvt pull-ups hold about 0.7 pF of gate, swung over the full supply at every enable
+   and trial. The pull-ups of weights 1 to 16 are sized to the minimum pull-down's 2 kΩ at tt
+   rather than to their strips of 2 to 8 fF (review finding E6). During the comparator's kick a
+   strip moves its top plate by its share of the kick current times its own resistance, so a
+   weight's part in the differential error goes with the square of its capacitance, and the
+   smallest weights barely enter it. Each attempt was judged by threshold runs at the four corners
+   without mismatch and a convert run at tt, in scratch copies of commit ea4481a. The unchanged
+   copy read 0.158, 0.179, 0.109 and 0.157 LSB at tt, ss_cold, ss_hot and ff_hot, and at tt a
+   code error of 0.522 LSB and 76.26 µW of analog power.
+
+   #. Pull-ups of weights 1, 2 and 4 and the termination unit at four 0.42 µm fingers (1.68 µm),
+      and weight 16 at 8.4 µm with a minimum pull-down, as weight 8: 0.157, 0.179, 0.107 and
+      0.157 LSB, the same codes at tt and 73.77 µW.
+   #. Weight 8 at 1.68 µm as well, and weight 16 at 4.2 µm: 0.184 LSB at tt, where the end at
+      code 2 moved one step of the search, from 0.66 to 0.77 mV at the top plates.
+   #. Weight 8 at 1.68 µm and weight 16 at 8.4 µm: 0.157, 0.179, 0.107 and 0.157 LSB and
+      73.25 µW, but one conversion at tt read 20 for an input 0.44 LSB below the 19/20
+      transition, a code error of 0.807 LSB. At that trial the top plates stood 1.70 mV apart at
+      the comparator's edge, and the kick took the difference down to about 0.6 mV while the
+      latch decided, as it did without the change, so that input lies on the comparator's
+      threshold for this pattern of strips. The weaker pull-up of weight 8, on the n side there,
+      moved it across.
+
+   With the first attempt's sizes drawn in the scratch copy, the dac bench read 0.0068 LSB at
+   ss_hot against 0.0069 LSB, the threshold bench under eight mismatch samples at tt read
+   kick_lsb up to 0.119 LSB, and kairn_cdac's own configuration passed. The track bench, however,
+   read bootstrap_stress at 1.9448 V at ff_hot against 1.9441 V, on the reset device against the
+   bottom plate, which takes 0.7 mV from that row's thinnest margin. The change was therefore not
+   taken: it saves 2.5 µW, and the logic alone brings the total within its target. The pull-up
+   gates are a smaller part of the DAC's power than their width suggests, and 29% less pull-up
+   width saved 2.5 µW. The threshold search's last step is 0.25 mV of input, about 0.035
+   top-plate LSB, so a shift smaller than that shows in its figure only where it crosses a step.
+
 The routed logic's failures below come from single runs of ``flow/run_flow.sh`` of the working
 tree, each timed with ``flow/timing.tcl`` at the slow and fast Liberty and its power taken with
 ``flow/power.tcl``, as the flow bench does, before the bench was built.

@@ -292,6 +292,17 @@ part of the work that will cover it; those parts stand in the pending list.
        transistors' sampled input from the model's transition toward their code. The largest is
        printed as model_transition_lsb, with no row.
      - Built now: convert bench at every corner, and tests/test_model_transition.py.
+   * - E6
+     - kairn_cdac's 24.9 µW is mostly taken to be the gates of its driver pull-ups, two lvt devices
+       of 8.4 to 12.3 µm a pair, some 0.7 pF in all, and the pull-ups of weights 1 to 16 are sized
+       to the minimum pull-down's resistance rather than to their 1 to 8 fF loads.
+     - minor
+     - Not taken. The small weights' pull-ups at 1.68 µm and weight 16 at 8.4 µm met every
+       threshold, settling and function row in a scratch copy but saved only 2.5 µW at tt, and
+       took 0.7 mV from bootstrap_stress's margin at ff_hot. Two smaller sizings missed the
+       threshold row at tt or a code at tt (design notes, Pull-ups of the small weights).
+     - Runs recorded in the design notes. The drivers are unchanged, so power_analog, dac_settling
+       and the threshold rows stand as before.
    * - F1
      - The counter clears to its first state while enable is low, and that state is a track state,
        so a plain decode would hold track high all through reset and raise it mid-conversion after
