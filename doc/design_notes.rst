@@ -610,12 +610,15 @@ Logic power
    9. One buffer a net, the leaves removed and the roots kept, with track decoded from two counter
       bits and run: 158.3 µW (sequential 83.0, combinational 35.9, clock 39.4), setup at the slow
       corner 0.095 ns, hold at the fast corner 0.114 ns, three clock buffers and one hold cell.
+   10. As 9, with the DAC's return to mid-scale one edge later (The DAC's return racing track):
+       157.9 µW (sequential 83.1, combinational 34.5, clock 40.2), setup at the slow corner
+       0.023 ns, hold at the fast corner 0.081 ns, three clock buffers and one hold cell.
 
    Two variants of 9 read less and were not taken. With no buffer at all and dlclkp_2 gates the
    logic read 140.1 µW, but the clock port then drives the nine sinks of the main clock itself, so
    the tile's driver pays that net's switching and the figure leaves it out. With a root on the
    main clock alone and dlclkp_2 driving each gated net it read 155.7 µW, 2.6 µW under 9, for a
-   tree that departs from the plan's one buffer a net. Attempt 9 is the design, and the flow bench
+   tree that departs from the plan's one buffer a net. Attempt 10 is the design, and the flow bench
    of the final .ci/run gives its figures.
 
 Track through the decode
@@ -625,6 +628,17 @@ Track through the decode
    sequence through 0010 as a first track cycle that strobes no valid, so track is run with the
    top two counter bits clear, one gate, and the ctl gate is also enabled in 0010 so that the DAC
    is back at mid-scale before the next decision.
+
+The DAC's return racing track
+   The first Gray sequencer returned the DAC to mid-scale at the edge that ends LOAD, the same edge
+   at which track rises again. Once the convert bench's bridge on track carried its decode gate,
+   ctl reached the drivers 9 ps before track at tt, so the drivers swung the strips from the
+   final code to mid-scale just before their release, and analog power at tt rose from 76.3 to
+   78.0 µW in the .ci/run of commit 1459646. In the routed logic the two paths differ by the clock
+   gate on one side and the decode gate on the other, so their order is a race. The return now
+   waits for the edge that ends TRACK0, while the drivers are released, and the logic bench fails
+   a copy in which the DAC moves at the edge that raises track. A single convert run at tt then
+   read 75.2 µW.
 
 Clock gate drive without a buffer
    With every tree buffer removed, dlclkp_1 drove the nine ctl registers directly with a 0.61 ns

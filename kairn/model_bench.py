@@ -246,22 +246,27 @@ def main():
                for record in (FIT_RECORD, CHECK_RECORD)}
     noise_folder = compose("model_noise", directory, noise_parameters(vtop))
 
-    # the noise deck takes about a second, so it waits for the long decks to keep to three
-    # processes, and goes with the centred core run when there is one
-    ngspice.run_side_by_side([core] + list(records.values()), "run.sp", "run.log")
-    step, totals, pins, kept, inputs = read_core(core, extracted, vref, vdd)
-    offset, bracket, middle = offset_from_sweep(pins, kept, inputs)
-    centre = 0.0
-    if bracket > FINE_BRACKET:
-        # the flip fell between coarse frames: once more about the middle of that bracket
-        centre = middle
-        again = compose("model_core", directory, core_parameters(), "model_core_centred",
-                        {".param inputcentre=0": f".param inputcentre={centre:.6e}"})
-        ngspice.run_side_by_side([noise_folder, again], "run.sp", "run.log")
-        _, _, pins, kept, inputs = read_core(again, extracted, vref, vdd)
-        offset, bracket, _ = offset_from_sweep(pins, kept, inputs)
-    else:
+    # the two sampling records run beside the core deck, its centred rerun and the noise deck,
+    # which follow one another, so that a corner takes about as long as its longest record
+    sampling = ngspice.start(list(records.values()), "run.sp", "run.log")
+    try:
+        ngspice.run_side_by_side([core], "run.sp", "run.log")
+        step, totals, pins, kept, inputs = read_core(core, extracted, vref, vdd)
+        offset, bracket, middle = offset_from_sweep(pins, kept, inputs)
+        centre = 0.0
+        if bracket > FINE_BRACKET:
+            # the flip fell between coarse frames: once more about the middle of that bracket
+            centre = middle
+            again = compose("model_core", directory, core_parameters(), "model_core_centred",
+                            {".param inputcentre=0": f".param inputcentre={centre:.6e}"})
+            ngspice.run_side_by_side([again], "run.sp", "run.log")
+            _, _, pins, kept, inputs = read_core(again, extracted, vref, vdd)
+            offset, bracket, _ = offset_from_sweep(pins, kept, inputs)
         ngspice.run_side_by_side([noise_folder], "run.sp", "run.log")
+    except BaseException:
+        ngspice.stop(sampling)
+        raise
+    ngspice.finish(sampling, "run.log")
     pattern = "".join("1" if value else "0" for value in kept)
     table = extracted.with_totals(totals)
     fit = read_sampling(records["fit"], FIT_RECORD)

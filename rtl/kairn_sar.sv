@@ -84,8 +84,8 @@ module kairn_sar (
   assign word = {held[7], held[7] ? held[8] : held[6], held[5:0]};
 
   // the decision of a state is kept and the next bit tried at its closing edge; the final word
-  // stays on the dac through LOAD, after which the dac returns to mid-scale, as it does from
-  // every unused code
+  // stays on the dac through LOAD and TRACK0, after which the dac returns to mid-scale, as it
+  // does from 0010
   function automatic logic [8:0] next_ctl(input logic [3:0] at, input logic [7:0] now,
                                           input logic decision);
     logic [7:0] trial;
@@ -117,9 +117,11 @@ module kairn_sar (
   // ctl is registered from cmp, so the dac sees one clock-to-q after the edge, and t3 one gate
   // more. Each decision reaches the dac and the code through one register only: b7 through t2,
   // b6 through t1 while b7 is clear and through the b6 register behind t3 once it is set.
+  // The return to mid-scale waits for the edge after TRACK0, so that it never races track's
+  // rise and switches the strips while the drivers still hold them.
   kairn_clock_gate ctl_gate (
       .clk   (clk),
-      .enable(count[3] | count[2] | (count[1] & ~count[0])),
+      .enable(count[3] | (~count[2] & ~count[0])),
       .gated (ctl_clk)
   );
 

@@ -24,6 +24,7 @@ module tb_kairn_sar;
   int         track_fall_cycle = -100;
   int         valid_cycles = 0;
   int         compares = 0;
+  int         upset = -1;
 
   kairn_sar dut (.*);
 
@@ -74,6 +75,17 @@ module tb_kairn_sar;
         if (compares != 8) fail($sformatf("%0d comparator clocks in the conversion", compares));
       end
     end else valid_cycles = 0;
+  end
+
+  // the dac must not move at the edge that raises track, or it would race the drivers' release
+  always @(posedge clk) begin
+    logic       track_before;
+    logic [8:0] ctl_before;
+    track_before = track;
+    ctl_before = ctl;
+    #(PERIOD / 2 - 0.1);
+    if (enable && !track_before && track === 1'b1 && ctl !== ctl_before && cycle != upset)
+      fail("dac moved at the edge that raised track");
   end
 
   // outputs while enable is low
@@ -146,6 +158,7 @@ module tb_kairn_sar;
       repeat (at) @(posedge clk);
       #1.0 dut.count = UNUSED[index];
       deposited = cycle;
+      upset = cycle;
       if (queue.size() != 1) fail($sformatf("%0d samples under way at an upset", queue.size()));
       queue.delete();
       vin = 0.05 + 0.1 * $dist_uniform(seed, 0, 100000) / 100000.0;

@@ -103,14 +103,20 @@ three short decks of the extracted core, run side by side on one thread each.
 | comparator offset | one decision a frame at code 128 over a sweep of dc inputs, no mismatch (bench/model_core.sp) |
 | comparator noise, an estimate | .noise of the extracted comparator held in its integration phase, weighed by the integration time (bench/model_noise.sp) |
 | kT/C | each plate's whole capacitance and the corner's temperature |
-| sampling distortion | 32 held samples of a 4.6875 MHz sine, fitted in the input and its slope (bench/model_sampling.sp) |
+| sampling distortion | 32 held samples of a 4.6875 MHz sine at −0.5 dBFS, fitted to fifth order in the input and its slope (bench/model_sampling.sp) |
+
+The same deck runs a second record, 32 held samples of 1.5625 MHz at −6 dBFS, which the fit never
+sees, and the row sampling_model_agreement compares the model's SFDR on it with the simulation's.
+Both records run at reltol 1e-6, since the second record's third harmonic lies near −98 dBc.
 
 The aperture delay and incomplete DAC settling are left out of the model, and the rows
 aperture_delay and dac_settling bound them. The bench converts a 4,096-sample sine at
 −0.5 dBFS near Nyquist with seed 1 for ENOB and SFDR, finds every code transition on a fine ramp
 for DNL and INL, runs the sine again with the comparator offset at ±29 mV at its pins, and prints
 the error breakdown as input-referred rms. The convert bench runs the same model on its own
-inputs and prints the largest code difference from the transistors.
+inputs and prints the largest code difference from the transistors, the count of codes that
+differ, and for each the distance of the transistors' sampled input from the model's transition
+toward their code (the largest as model_transition_lsb).
 
 ## Routed logic
 
