@@ -1,8 +1,8 @@
 kairn model parameters from the sampling network: held samples of a coherent sine
 * The sine is held on the top plates with the dac at mid-scale and the comparator in reset. The
-* model bench runs the deck once for each of its records and sets the tone (frequency, amplitude as
-* the differential peak), the sample period tsample, the track time ttrack and the run length in
-* conversions. It fits the held samples of one record against the input and its slope at each
+* model bench runs the deck for each part of each of its records and sets the tone (frequency,
+* amplitude as the differential peak, phase in degrees), the sample period tsample, the track time
+* ttrack and the run length in conversions. It fits the held samples of one record against the input and its slope at each
 * track edge, and judges the fit on another.
 .include spice/kairn_core.spice
 
@@ -13,8 +13,8 @@ vrefsource refsource 0 {vref}
 xrref refsource vref sky130_fd_pr__res_generic_po w=2 l=2.02
 
 * input through the source resistors
-vsourcep sourcep 0 sin({vcm} {amplitude/2} {frequency})
-vsourcen sourcen 0 sin({vcm} {-amplitude/2} {frequency})
+vsourcep sourcep 0 sin({vcm} {amplitude/2} {frequency} 0 0 {phase})
+vsourcen sourcen 0 sin({vcm} {-amplitude/2} {frequency} 0 0 {phase})
 xrsourcep sourcep vinp vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 xrsourcen sourcen vinn vss sky130_fd_pr__res_high_po w=1.41 l=3.13
 

@@ -32,6 +32,9 @@ SAMPLING_TRACK = 25e-9
 SAMPLING_HOLD_READ = 90e-9
 SAMPLING_START = 3
 SAMPLING_SAMPLES = 32
+# each record runs as two parts side by side, each from its own power-up and start-up conversions,
+# to halve a corner's run time; a part's source runs ahead by the samples before it
+SAMPLING_PARTS = 2
 
 # the comparator's cross-coupled pmos conduct once the integrating nodes pass this level; the noise
 # deck holds them midway to it
@@ -69,9 +72,12 @@ def core_parameters():
     return parameters(tcycle=CYCLE, ta=START, tup=CODE_UP, frames=OFFSET_FRAMES)
 
 
-def sampling_parameters(record):
-    return parameters(frequency=record.frequency, amplitude=record.amplitude, tsample=SAMPLING_PERIOD,
-                      ttrack=SAMPLING_TRACK, conversions=SAMPLING_START + SAMPLING_SAMPLES)
+def sampling_parameters(record, part=0):
+    samples = SAMPLING_SAMPLES // SAMPLING_PARTS
+    ahead = part * samples * SAMPLING_PERIOD
+    return parameters(frequency=record.frequency, amplitude=record.amplitude,
+                      phase=(360 * record.frequency * ahead) % 360, tsample=SAMPLING_PERIOD,
+                      ttrack=SAMPLING_TRACK, conversions=SAMPLING_START + samples)
 
 
 def noise_parameters(vtop):
@@ -159,19 +165,27 @@ def offset_from_sweep(pins, kept, inputs):
     return offset, abs(pins[last] - pins[first]), 0.5 * (inputs[first] + inputs[last])
 
 
-def read_sampling(folder, record):
-    """Input and slope at each track edge of the record, and the held top-plate difference."""
-    waves = rawfile.read(folder / "sampling.raw")
-    time = waves["time"]
-    starts = (SAMPLING_START + np.arange(SAMPLING_SAMPLES)) * SAMPLING_PERIOD
-    if time[-1] < starts[-1] + SAMPLING_HOLD_READ:
-        raise RuntimeError(f"sampling {record.name}: the run ends at {time[-1] * 1e9:.1f} ns, "
-                           f"before its last held sample")
-    held = np.interp(starts + SAMPLING_HOLD_READ, time, waves["v(xcore.topp)"] - waves["v(xcore.topn)"])
-    angle = 2 * math.pi * record.frequency * (starts + SAMPLING_TRACK)
+def read_sampling(folders, record):
+    """Input and slope at each track edge of the record, and the held top-plate difference, from
+    the runs of its parts in order."""
+    if len(folders) != SAMPLING_PARTS:
+        raise RuntimeError(f"sampling {record.name}: {len(folders)} runs for {SAMPLING_PARTS} parts")
+    samples = SAMPLING_SAMPLES // SAMPLING_PARTS
+    starts = (SAMPLING_START + np.arange(samples)) * SAMPLING_PERIOD
+    edges, held = [], []
+    for part, folder in enumerate(folders):
+        waves = rawfile.read(folder / "sampling.raw")
+        time = waves["time"]
+        if time[-1] < starts[-1] + SAMPLING_HOLD_READ:
+            raise RuntimeError(f"sampling {record.name}: part {part} ends at {time[-1] * 1e9:.1f} ns, "
+                               f"before its last held sample")
+        difference = waves["v(xcore.topp)"] - waves["v(xcore.topn)"]
+        held.append(np.interp(starts + SAMPLING_HOLD_READ, time, difference))
+        edges.append(starts + SAMPLING_TRACK + part * samples * SAMPLING_PERIOD)
+    angle = 2 * math.pi * record.frequency * np.concatenate(edges)
     x = record.amplitude * np.sin(angle)
     slope = record.amplitude * 2 * math.pi * record.frequency * np.cos(angle)
-    return x, slope, held
+    return x, slope, np.concatenate(held)
 
 
 def sampling_agreement(fit, check):
@@ -241,14 +255,15 @@ def main():
     vtop = top_common_mode(extracted, vref, vcm)
     convert.kit_subcircuits(KIT_CELLS, directory / "kit_cells.spice")
     core = compose("model_core", directory, core_parameters())
-    records = {record.name: compose("model_sampling", directory, sampling_parameters(record),
-                                    f"model_sampling_{record.name}")
+    records = {record.name: [compose("model_sampling", directory, sampling_parameters(record, part),
+                                     f"model_sampling_{record.name}_{part}")
+                             for part in range(SAMPLING_PARTS)]
                for record in (FIT_RECORD, CHECK_RECORD)}
     noise_folder = compose("model_noise", directory, noise_parameters(vtop))
 
-    # the two sampling records run beside the core deck, its centred rerun and the noise deck,
-    # which follow one another, so that a corner takes about as long as its longest record
-    sampling = ngspice.start(list(records.values()), "run.sp", "run.log")
+    # the parts of the two records run beside the core deck, its centred rerun and the noise deck,
+    # which follow one another
+    sampling = ngspice.start([folder for parts in records.values() for folder in parts], "run.sp", "run.log")
     try:
         ngspice.run_side_by_side([core], "run.sp", "run.log")
         step, totals, pins, kept, inputs = read_core(core, extracted, vref, vdd)

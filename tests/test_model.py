@@ -222,42 +222,71 @@ def write_raw(path, time, vectors):
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
 
 
-def held_run(folder, record, end):
-    """A sampling.raw whose plate difference is -0.6 times the input at the track edge, 65 ns
-    after that edge."""
+def held_run(folder, record, end, part=0):
+    """A sampling.raw of one part whose plate difference is -0.6 times the input at the track edge,
+    65 ns after that edge."""
     folder.mkdir(exist_ok=True)
     time = np.arange(0, end, 0.1e-9)
     lag = model_bench.SAMPLING_HOLD_READ - model_bench.SAMPLING_TRACK
-    difference = -0.6 * record.amplitude * np.sin(2 * math.pi * record.frequency * (time - lag))
+    ahead = part * model_bench.SAMPLING_SAMPLES // model_bench.SAMPLING_PARTS * model_bench.SAMPLING_PERIOD
+    difference = -0.6 * record.amplitude * np.sin(2 * math.pi * record.frequency * (time + ahead - lag))
     write_raw(folder / "sampling.raw", time, {"v(xcore.topp)": 0.3 + difference / 2,
                                               "v(xcore.topn)": 0.3 - difference / 2})
     return folder
 
 
+def held_parts(folder, record, end):
+    return [held_run(folder / f"part{part}", record, end, part) for part in range(model_bench.SAMPLING_PARTS)]
+
+
 def test_the_held_samples_of_a_known_run(tmp_path):
     record = model_bench.CHECK_RECORD
-    x, slope, held = model_bench.read_sampling(held_run(tmp_path / "run", record, 3.6e-6), record)
+    x, slope, held = model_bench.read_sampling(held_parts(tmp_path, record, 2.0e-6), record)
     assert x.size == 32
-    first = 2 * math.pi * record.frequency * 325e-9
-    assert x[0] == pytest.approx(record.amplitude * math.sin(first), rel=1e-9)
-    assert slope[0] == pytest.approx(record.amplitude * 2 * math.pi * record.frequency * math.cos(first),
-                                     rel=1e-9)
+    for index, edge in ((0, 325e-9), (16, 1925e-9), (31, 3425e-9)):
+        angle = 2 * math.pi * record.frequency * edge
+        assert x[index] == pytest.approx(record.amplitude * math.sin(angle), rel=1e-9)
+        assert slope[index] == pytest.approx(record.amplitude * 2 * math.pi * record.frequency * math.cos(angle),
+                                             rel=1e-9)
     assert held == pytest.approx(-0.6 * x, abs=1e-4)
+
+
+def test_the_second_part_runs_ahead_by_half_the_record():
+    record = model_bench.FIT_RECORD
+    assert "phase=0 " in model_bench.sampling_parameters(record, 0)
+    half = 16 * model_bench.SAMPLING_PERIOD
+    expected = (360 * record.frequency * half) % 360
+    assert f"phase={expected:.9g} " in model_bench.sampling_parameters(record, 1)
+    assert "conversions=19" in model_bench.sampling_parameters(record, 1)
+
+
+def test_parts_swapped_or_missing_fail_or_show(tmp_path):
+    record = model_bench.FIT_RECORD
+    parts = held_parts(tmp_path, record, 2.0e-6)
+    with pytest.raises(RuntimeError):
+        model_bench.read_sampling(parts[:1], record)
+    _, _, held = model_bench.read_sampling(parts[::-1], record)
+    x, _, _ = model_bench.read_sampling(parts, record)
+    assert np.max(np.abs(held + 0.6 * x)) > 0.1
 
 
 def test_a_run_that_stops_short_fails(tmp_path):
     record = model_bench.FIT_RECORD
     with pytest.raises(RuntimeError):
-        model_bench.read_sampling(held_run(tmp_path / "run", record, 3.3e-6), record)
+        model_bench.read_sampling(held_parts(tmp_path, record, 1.75e-6), record)
 
 
 def test_a_missing_or_garbled_run_fails(tmp_path):
     record = model_bench.FIT_RECORD
+    parts = [tmp_path / "part0", tmp_path / "part1"]
+    for folder in parts:
+        folder.mkdir()
     with pytest.raises(OSError):
-        model_bench.read_sampling(tmp_path, record)
-    (tmp_path / "sampling.raw").write_text("Title: case\nNo. Points: 3\n")
+        model_bench.read_sampling(parts, record)
+    for folder in parts:
+        (folder / "sampling.raw").write_text("Title: case\nNo. Points: 3\n")
     with pytest.raises(ValueError):
-        model_bench.read_sampling(tmp_path, record)
+        model_bench.read_sampling(parts, record)
 
 
 # decks of the model bench
