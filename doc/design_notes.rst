@@ -456,6 +456,21 @@ Sampling fit and its agreement row
    refitted outside the bench, reads 0.25 to 0.72 dB, so the tolerance was the larger fault. Every
    other bench keeps the header's 1e-4, and none of them judges a figure near −100 dBc.
 
+Model bench run time
+   With both sampling records at reltol 1e-6 each record took 137 s of one core at tt, against
+   44 s at 1e-4, and the .ci/run of commit 1459646 took 1795 s, of which 1084 s in the spec check
+   and 696 s in the faults. The fault on the top plate's load reruns the model bench at the four
+   corners one after another, so its time is four times the bench's longest deck. Scratch runs
+   of the two records at ss_cold showed where the accuracy comes from. At reltol 1e-4 with a
+   tenfold tighter truncation limit (trtol 0.7) the check record read within 0.07 dB of the
+   1e-7 reference in 63 s, but the fit record's fourth and fifth harmonics were still buried near
+   −109 dBc and the agreement missed by 1.2 dB. At 1e-6 with a looser truncation limit the fit
+   record failed the same way, and a 5 ns step bound saved nothing. Both records therefore keep
+   reltol 1e-6, and each now runs as two parts side by side, the second with its source ahead by
+   half the record and with its own start-up conversions, the same three that the whole record
+   had. In single runs at tt and ff_hot the parts gave the whole record's figures to 0.02 dB
+   (check SFDR 97.74 and 96.12 dB, difference 0.05 and 0.02 dB).
+
 Model linearity ramp
    The model finds its transitions from the code density of a ramp that reached four codes past
    each end. With the fault that puts 10 fF on one top plate, its offset kept an end code off the ramp,

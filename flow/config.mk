@@ -26,9 +26,9 @@ export POST_CTS_TCL = $(KAIRN_ROOT)/flow/post_cts.tcl
 
 # each of the three clock nets (clk and the two gates' outputs) has nine sinks, built from the two
 # smallest clock buffers with no dummy loads and no delay chains to match the gated registers'
-# latency. The one hold cell that stays delays run, the synchroniser's output, to the removal
-# check of the registers behind the gates, which see the edge after the gate's delay; run changes
-# only with enable, so the cell costs no switching power.
+# latency. The one hold cell that stays delays run, the synchroniser's output, on its way to the
+# registers' resets, for the removal check of the registers behind the gates, which see the edge
+# after the gate's delay; run changes only with enable, so the cell costs no switching power.
 export CTS_ARGS = -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
   -sink_clustering_enable -sink_clustering_size 30 -sink_clustering_max_diameter 100 \
   -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}

@@ -68,7 +68,7 @@ module kairn_sar (
       default: count_next = 4'b0010;
     endcase
 
-  // the counter holds TRACK0 until run rises, and run changes only while it holds
+  // the counter holds TRACK0 until run rises, so run rises only while it holds
   always_ff @(posedge clk or negedge run)
     if (!run) count <= TRACK0;
     else count <= count_next;

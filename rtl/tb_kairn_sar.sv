@@ -151,20 +151,18 @@ module tb_kairn_sar;
     // the load cycle; the conversion under way is lost, and the counter must be sampling again
     // within one conversion, with the dac back at mid-scale for the next input just above it
     foreach (UNUSED[index]) for (int at = 3; at <= 8; at += 5) begin
-      int deposited;
       wait (track === 1'b1);
       vin = 0.8;
       @(negedge track);
       repeat (at) @(posedge clk);
       #1.0 dut.count = UNUSED[index];
-      deposited = cycle;
       upset = cycle;
       if (queue.size() != 1) fail($sformatf("%0d samples under way at an upset", queue.size()));
       queue.delete();
       vin = 0.05 + 0.1 * $dist_uniform(seed, 0, 100000) / 100000.0;
       @(negedge track);
-      if (cycle - deposited > 12)
-        fail($sformatf("sampling again %0d cycles after code %b", cycle - deposited, UNUSED[index]));
+      if (cycle - upset > 12)
+        fail($sformatf("sampling again %0d cycles after code %b", cycle - upset, UNUSED[index]));
       repeat (8) @(posedge clk);
     end
 

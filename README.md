@@ -31,58 +31,65 @@ SR latch compares the top plates once per bit, and a synchronous SystemVerilog c
 ## Results
 
 The specification's table as `signoff run signoff/kairn.toml` printed it in the `.ci/run` of
-commit cea1bfa on a clean clone with HOME unset (2026-12-25, 998 s on 8 cores, of which 735 s in
-the spec check and 254 s in the five planted faults). Every row that runs on transistors was
+commit 20dd2e7 on a clean clone with HOME unset (2026-12-25, 1644 s on 8 cores, of which 997 s in
+the spec check and 635 s in the five planted faults). Every row that runs on transistors was
 simulated on the extraction of the three drawn blocks, with the kit cells from the kit's layout,
 and the model's rows take their parameters from the model bench's decks of the same extraction at
 the same corner. The flow's rows come from the flow bench's own run of the stock OpenROAD flow in
-the same check. Every row was met. The verdict was SIGNOFF OPEN, because the goal on total power
-reads 305.12 µW against 300 µW (76.2 µW analog and 228.9 µW of routed logic), and it stands in
-`signoff/pending` with the records of five attempts on the logic. The five planted faults were
-caught, and the three blocks' own configurations ended with SIGNOFF PASS. The dc input at -0.88 V
-read code 3 at tt and ss_cold, one code from 2, which the row allows. The model differs from the
-transistors by one code at every corner, the model_agreement row's limit in whole codes.
+the same check. Every row was met, and the goal on total power read 233.08 µW against 300 µW
+(75.17 µW analog and 157.91 µW of routed logic), within the 240 µW that the design aims for. All
+four configurations ended with SIGNOFF PASS, and the five planted faults were caught. The model
+differs from the transistors by one code on two or three of the 20 conversions at each corner,
+and every such input lies within 0.41 LSB of the model's transition toward the transistors' code
+(convert.model_transition_lsb, 0.21, 0.10, 0.13 and 0.41 LSB at tt, ss_cold, ss_hot and ff_hot).
 
-`signoff run --release` was then tried on every configuration in the same clone. The three
-drawn blocks' configurations ended `SIGNOFF PASS`. The converter's ended `SIGNOFF FAIL kairn (not
-signed off): 3 passed; failed: goals`, because a release allows no open item and the goal on total
-power is open. Its spec check passed 30 of 30 rows and its faults 5 of 5, with the same figures
-as the table below. The crossings that CI does not run are recorded in doc/crossings.rst, where
-every row was met in a `make crossings` run of commit b727b63.
+`signoff run --release` was then run on every configuration in the same clone, with HOME set to
+an empty folder as `.ci/run` sets it. Each ended with SIGNOFF PASS, and the converter's spec check
+printed the same figures as the table below:
+
+    SIGNOFF PASS kairn: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
+    SIGNOFF PASS kairn_bootstrap: 5 passed; not applicable: lef, rebuilt, goals, faults
+    SIGNOFF PASS kairn_cdac: 5 passed; not applicable: lef, rebuilt, goals, faults
+    SIGNOFF PASS kairn_comparator: 5 passed; not applicable: lef, rebuilt, goals, faults
+
+The one item in `signoff/pending` is the whole macro, which is not drawn yet and is beyond the
+specification's rows. The crossings that CI does not run are recorded in doc/crossings.rst, where
+every row was met in a `make crossings` run of commit b727b63, before the changes to the logic and
+the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENOB, near-Nyquist sine at -0.5 dBFS of +-0.9 V, model, worst corner, extracted DAC capacitances | at least 7.2 | 7.7946 | bit | ff_hot | 7.7946 | 7.8504 | met |
-| ENOB stretch goal, model | at least 7.5 | 7.7946 | bit | ff_hot | 7.7946 | 7.8504 | met (stretch) |
-| largest \|DNL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 | 0.0783 | LSB | ss_cold | 0.0782 | 0.0783 | met |
-| largest \|INL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 | 0.0599 | LSB | ss_cold | 0.057 | 0.0599 | met |
+| ENOB, near-Nyquist sine at -0.5 dBFS of +-0.9 V, model, worst corner, extracted DAC capacitances | at least 7.2 | 7.7933 | bit | ff_hot | 7.7933 | 7.849 | met |
+| ENOB stretch goal, model | at least 7.5 | 7.7933 | bit | ff_hot | 7.7933 | 7.849 | met (stretch) |
+| largest \|DNL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 | 0.0782 | LSB | tt | 0.0782 | 0.0782 | met |
+| largest \|INL\|, model, extracted capacitances with the strip-to-opposite-plate parasitic | at most 0.5 | 0.0606 | LSB | tt | 0.0588 | 0.0606 | met |
 | full-scale input step sampled within the 25 ns track window, error at the sampling instant | at most 0.5 | 0.17562 | LSB | ss_hot | 0.14582 | 0.17562 | met |
 | sampling-network SFDR, 4.9 MHz sine at -0.5 dBFS, worst corner | at least 58 | 82.91 | dB | ss_cold | 82.91 | 85.79 | met |
 | sampling-network SFDR over fixed-seed mismatch samples, typical corner | at least 58 | 85.91 | dB | tt sample 6 | 85.91 | 87.05 | met |
 | comparator decision for a 7 mV differential input, from its clock edge | at most 2 | 1.795 | ns | ss_cold | 1.6544 | 1.795 | met |
-| analog power at 10 MS/s from transistor simulation, supply and reference | at most 300 | 76.23 | uW | tt | 76.23 | 76.23 | met |
-| logic power at 10 MS/s from the routed flow's report | at most 300 | 228.88 | uW | tt | 228.88 | 228.88 | met |
-| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, typical corner | at most 1.5 | 0.5222 | LSB | tt | 0.5222 | 0.5222 | met |
-| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, every corner | at most 1.5 | 0.8345 | LSB | ff_hot | 0.5222 | 0.8345 | met |
+| analog power at 10 MS/s from transistor simulation, supply and reference | at most 300 | 75.174 | uW | tt | 75.174 | 75.174 | met |
+| logic power at 10 MS/s from the routed flow's report | at most 300 | 157.91 | uW | tt | 157.91 | 157.91 | met |
+| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, typical corner | at most 1.5 | 0.6437 | LSB | tt | 0.6437 | 0.6437 | met |
+| whole circuit on transistors, largest code error against the ideal +-0.9 V transfer with the offset removed, every corner | at most 1.5 | 0.8566 | LSB | ff_hot | 0.5916 | 0.8566 | met |
 | model against transistors on every code of a short sine conversion, every corner | at most 1 | 1 | LSB | tt | 1 | 1 | met |
 | largest difference between the layout script's strip capacitances and extraction | at most 10 | 1.555 | % | tt | 1.555 | 1.555 | met |
 | self-checking logic bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routed logic, router violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routed logic, worst setup slack at the slow corner | at least 0 | 0.0651 | ns | tt | 0.0651 | 0.0651 | met |
-| routed logic, worst hold slack at the slow corner | at least 0 | 0.1386 | ns | tt | 0.1386 | 0.1386 | met |
-| routed logic, worst setup slack at the fast corner | at least 0 | 1.056 | ns | tt | 1.056 | 1.056 | met |
-| routed logic, worst hold slack at the fast corner | at least 0 | 0.0023 | ns | tt | 0.0023 | 0.0023 | met |
+| routed logic, worst setup slack at the slow corner | at least 0 | 0.0232 | ns | tt | 0.0232 | 0.0232 | met |
+| routed logic, worst hold slack at the slow corner | at least 0 | 0.4052 | ns | tt | 0.4052 | 0.4052 | met |
+| routed logic, worst setup slack at the fast corner | at least 0 | 1.0603 | ns | tt | 1.0603 | 1.0603 | met |
+| routed logic, worst hold slack at the fast corner | at least 0 | 0.0808 | ns | tt | 0.0808 | 0.0808 | met |
 | largest \|Vds\|, \|Vgs\|, \|Vgd\| or \|Vbs\| of any bootstrap device, step and rail inputs; the device models hold to 1.95 V | at most 1.95 | 1.9441 | V | ff_hot | 1.7628 | 1.9441 | met |
 | latch output at the end of the reset half, distance from its rail as a share of vdd, both input signs | at most 10 | 0.0070632 | % | ff_hot | 3.1141e-07 | 0.0070632 | met |
 | top-plate error at the comparator clock edge after track release and after the worst unary step, ctl late by the slow budget | at most 0.1 | 0.0069302 | LSB | ss_hot | 0.00021136 | 0.0069302 | met |
 | decision threshold in the last trial of codes 253 and 2 through the whole core, top-plate LSB; the comparator's common-mode kick meets unequal bottom-plate drive there | at most 0.2 | 0.17922 | LSB | ss_cold | 0.10868 | 0.17922 | met |
 | differential part of the decision threshold at codes 253 and 2 over fixed-seed mismatch samples, top-plate LSB; the offset, common to both ends, is left to comparator_offset | at most 0.2 | 0.1197 | LSB | tt sample 6 | 0.048909 | 0.1197 | met |
-| comparator offset at its pins, mean and 3 sigma over fixed-seed mismatch samples; the -0.5 dBFS sine leaves 50 mV of the +-0.9 V range, which the extracted core's alpha of 0.593 to 0.600 brings to 29 mV at the pins | at most 29 | 23.324 | mV | tt, 3sigma of 16 samples | -23.784 | 23.324 | met |
-| ENOB of the -0.5 dBFS near-Nyquist sine with the comparator offset at +29 mV and at -29 mV at the pins, the lower, model | at least 7.2 | 7.7959 | bit | ff_hot | 7.7959 | 7.8425 | met |
-| model's sampling SFDR without quantization against the sampling simulation that it was fitted to, 4.6875 MHz at -0.5 dBFS, 32 samples | at most 3 | 0 | dB | tt | 0 | 0 | met |
+| comparator offset at its pins, mean less and plus 3 sigma over fixed-seed mismatch samples, both held; the -0.5 dBFS sine leaves 50 mV of the +-0.9 V range at either end, which the extracted core's alpha of 0.593 to 0.600 brings to 29 mV at the pins | at least -29, at most 29 | -23.784 | mV | tt, 3sigma of 16 samples | -23.784 | 23.324 | met |
+| ENOB of the -0.5 dBFS near-Nyquist sine with the comparator offset at +29 mV and at -29 mV at the pins, the lower, model | at least 7.2 | 7.797 | bit | ff_hot | 7.797 | 7.8417 | met |
+| model's sampling SFDR without quantization against a sampling simulation that it was not fitted to, distortion fitted on 32 held samples of 4.6875 MHz at -0.5 dBFS and judged on 32 held samples of 1.5625 MHz at -6 dBFS | at most 3 | 0.4 | dB | ss_hot | 0.02 | 0.4 | met |
 | dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 1 | LSB | tt | 0 | 1 | met |
-| effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.406 | ns | tt | 0.406 | 0.959 | met |
+| effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.311 | ns | ff_hot | 0.311 | 1.039 | met |
 
 The error budget at the corner of the lowest ENOB is the opening table of the datasheet,
 doc/datasheet.rst, which also gives the pins, the conversion timing, every row with the source of
@@ -107,7 +114,8 @@ three short decks of the extracted core, run side by side on one thread each.
 
 The same deck runs a second record, 32 held samples of 1.5625 MHz at −6 dBFS, which the fit never
 sees, and the row sampling_model_agreement compares the model's SFDR on it with the simulation's.
-Both records run at reltol 1e-6, since the second record's third harmonic lies near −98 dBc.
+Both records run at reltol 1e-6, since the second record's third harmonic lies near −98 dBc, and
+each runs as two parts side by side to keep the bench's time near that of the core deck.
 
 The aperture delay and incomplete DAC settling are left out of the model, and the rows
 aperture_delay and dac_settling bound them. The bench converts a 4,096-sample sine at
@@ -120,37 +128,53 @@ toward their code (the largest as model_transition_lsb).
 
 ## Routed logic
 
+kairn_sar counts a conversion with a four-flop Gray counter, so one flip-flop changes a cycle and
+only the counter and the two-flop enable synchroniser are clocked every cycle. The counter's top
+bit is compare, which gates the comparator clock, and track and valid are each decoded from the
+counter and run, the synchroniser's output, so both stay low while enable is low. ctl is
+registered from cmp behind the kit's integrated clock gate, and the code with its loaded flag
+behind another. The four unused counter codes return to the sequence within a conversion through
+a track cycle that loads no code. The DAC returns to mid-scale one edge after track rises, never
+at that edge. The datasheet gives the counter's states.
+
 kairn_sar goes through the kit's stock OpenROAD flow on sky130_fd_sc_hd by one short script,
 flow/run_flow.sh, with its configuration and SDC in flow/. The SDC holds the analog timing: the
 120 MHz clock, cmp arriving 2.5 ns after the comparator clock rises at the logic, and ctl and track
 at the array's pins within 1.6 ns of the mean clock arrival at the registers, all with 5% derates.
 The flow repairs at the slow (ss, 1.60 V, −40 °C) and fast (ff, 1.95 V, −40 °C) Liberty, both
-outside the macro's supply range on the pessimistic side. The ctl and code registers sit behind
-the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1, which flow/kairn_clock_gate.sv
-instantiates in place of the simulation model in rtl/kairn_clock_gate.sv.
+outside the macro's supply range on the pessimistic side. The clock gates are the kit's
+sky130_fd_sc_hd__dlclkp_1, which flow/kairn_clock_gate.sv instantiates in place of the simulation
+model in rtl/kairn_clock_gate.sv. The stock tree builder puts a root and two leaf buffers on each
+of the three clock nets whatever its settings, and the flow's post-tree hook (flow/post_cts.tcl)
+removes the leaves, so every clock net keeps one buffer. One hold cell stays, on run's path to
+the removal check of the gated registers.
 
 The flow bench (`make flow`, or `signoff sim signoff/kairn.toml flow --corner tt`) runs the
 script, times the routed netlist with its extracted parasitics at each Liberty corner in a session
 of its own (flow/timing.tcl), simulates the routed netlist with the kit's cell models over 64
 conversions of a near-Nyquist sine (bench/kairn_sar_activity.sv, every code checked), and takes
-power at the typical Liberty from that activity (flow/power.tcl).
+power at the typical Liberty from that activity (flow/power.tcl). It prints the power of each
+group and the counts of clock buffers and hold cells, so that a change that brings them back
+shows.
 
 The flow bench's figures in the same run:
 
 | Figure | Value |
 |---|---|
 | router violations, antenna nets | 0, 0 |
-| setup and hold slack, slow Liberty | 0.0651 ns, 0.1386 ns |
-| setup and hold slack, fast Liberty | 1.0560 ns, 0.0023 ns |
-| logic power at tt, 10 MS/s | 228.885 µW, of which the clock 62.588 µW (27.3%) |
-| cell area, die area | 1376 µm², 4031.0 µm² |
+| setup and hold slack, slow Liberty | 0.0232 ns, 0.4052 ns |
+| setup and hold slack, fast Liberty | 1.0603 ns, 0.0808 ns |
+| logic power at tt, 10 MS/s | 157.909 µW: sequential 83.140, combinational 34.520, clock 40.249 (25.5%) |
+| clock buffers, hold cells | 3, 1 |
+| cell area, die area | 1094 µm², 3587.4 µm² |
 
 In that run's timing logs the worst setup path at the slow corner is ctl8, from t2's register
 through the gate that forms t3, against the 1.6 ns budget, and the worst hold path at the fast
-corner is track from its register to its port against the zero minimum delay of the output. The
-planted logic fault forces ctl to mid-scale through a gate on reset_n after its register, and
-setup_slack_slow read −0.1286 ns with it in the same run.
-
+corner is track, from a counter register through its decode gate to the port, against the zero
+minimum delay of the output. The planted logic fault forces ctl to mid-scale through a gate on run
+after its register, and setup_slack_slow read −0.0556 ns with it in the same run. The design notes
+record the attempts on the logic's power, from 228.9 µW with a binary phase counter and three
+clock buffers a net to the figures above.
 ## Layout
 
 The three analog blocks of the core are drawn by Magic scripts with the kit's device generators,
@@ -171,7 +195,9 @@ logic stands apart from it.
 | kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
 
 The areas are the CELL.area_um2 figures that `signoff run` printed on each block's configuration
-in the clean-clone `.ci/run` of commit cea1bfa.
+in the clean-clone `.ci/run` of commit 20dd2e7, the same as in earlier runs since no block was
+redrawn. The datasheet's area table is generated from those reports and the flow bench's die area
+(3587.4 µm²), and gives the macro as their sum, 8774.8 µm², until the macro is drawn.
 
 ## Use
 
@@ -202,7 +228,7 @@ everything that failed stands in `signoff/pending` with its reason.
 |---|---|
 | spice/ | hand-written subcircuits, one block a file, and kairn_strips.spice, the strip estimates written by layout/kairn_strips.py |
 | rtl/ | kairn_sar, its clock gate's simulation model and its testbenches |
-| flow/ | the OpenROAD flow's script, configuration and SDC, the kit clock gate for synthesis, and the timing and power scripts of the flow bench |
+| flow/ | the OpenROAD flow's script, configuration, SDC and post-tree hook, the kit clock gate for synthesis, and the timing and power scripts of the flow bench |
 | bench/ | ngspice testbenches, the model bench's three decks, the co-simulation wrapper and the routed netlist's activity testbench |
 | kairn/ | the behavioural model and its bench runner, measurement code, the convert and flow bench runners, the dac_caps reduction, the sampling and track post-processors, and the datasheet's table and plot scripts |
 | layout/ | the Magic scripts that draw kairn_cdac, kairn_bootstrap and kairn_comparator, the strip geometry script, and the script that draws the layout picture |
