@@ -101,7 +101,8 @@ kairn/model.py is the converter in equations: bottom-plate sampling on the strip
 balance on the two top plates after each trial code, one comparison a bit against the
 comparator's offset and noise, and the thermometer decode of the two MSBs. The model bench
 (`signoff sim signoff/kairn.toml model --corner tt`) takes its parameters at each corner from
-three short decks of the extracted core, run side by side on one thread each.
+three short decks of the extracted core (the core deck, the sampling deck for two records, and the
+noise deck), run side by side on one thread each.
 
 | Parameter | Source |
 |---|---|
