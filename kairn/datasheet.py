@@ -333,23 +333,18 @@ def main(argv=None):
     parser.add_argument("--area", type=Path, default=ROOT / AREA)
     parser.add_argument("--blocks", type=Path, help="folder of the blocks' own runs, by default the run's parent")
     parser.add_argument("--core", type=Path, default=ROOT / CORE)
-    parser.add_argument("--area-only", action="store_true",
-                        help="write the area table alone, from a run that need hold only the flow bench")
     arguments = parser.parse_args(argv)
     blocks = arguments.blocks or arguments.run.parent
     try:
         areas = area(arguments.run, blocks, arguments.core)
-        if not arguments.area_only:
-            corners, benches, rows = read_config(arguments.config)
-            values = read_values(arguments.run / "spec" / "values.csv")
-            entries, missing = gather(rows, corners, benches, values)
-            errors = budget(arguments.run, rows, values)
+        corners, benches, rows = read_config(arguments.config)
+        values = read_values(arguments.run / "spec" / "values.csv")
+        entries, missing = gather(rows, corners, benches, values)
+        errors = budget(arguments.run, rows, values)
     except (ValueError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1
     arguments.area.write_text(areas)
-    if arguments.area_only:
-        return 0
     for line in missing:
         print(f"datasheet: {line}", file=sys.stderr)
     arguments.out.write_text(table(entries, arguments.run))

@@ -95,18 +95,16 @@ class Distortion:
     static: tuple = (0.0, 1.0, 0.0, 0.0, 0.0, 0.0)
     slope: tuple = (0.0, 0.0, 0.0, 0.0, 0.0)
 
-    def error(self, x, slope):
-        a0, a1, a2, a3, a4, a5 = self.static
-        b0, b1, b2, b3, b4 = self.slope
-        return (a2 * x ** 2 + a3 * x ** 3 + a4 * x ** 4 + a5 * x ** 5
-                + slope * (b1 * x + b2 * x ** 2 + b3 * x ** 3 + b4 * x ** 4)) / a1
-
     def held(self, x, slope):
         """The fitted held value itself, gain, offset and fixed delay included."""
-        a0, a1, a2, a3, a4, a5 = self.static
-        b0, b1, b2, b3, b4 = self.slope
-        return (a0 + a1 * x + a2 * x ** 2 + a3 * x ** 3 + a4 * x ** 4 + a5 * x ** 5
-                + slope * (b0 + b1 * x + b2 * x ** 2 + b3 * x ** 3 + b4 * x ** 4))
+        static = sum(a * x ** k for k, a in enumerate(self.static))
+        delay = sum(b * x ** k for k, b in enumerate(self.slope))
+        return static + slope * delay
+
+    def error(self, x, slope):
+        a0, a1 = self.static[:2]
+        b0 = self.slope[0]
+        return (self.held(x, slope) - a0 - a1 * x - slope * b0) / a1
 
 
 def fit_distortion(x, slope, held, with_slope=True, static_order=STATIC_ORDER, slope_order=SLOPE_ORDER):

@@ -117,8 +117,9 @@ module kairn_sar (
   // ctl is registered from cmp, so the dac sees one clock-to-q after the edge, and t3 one gate
   // more. Each decision reaches the dac and the code through one register only: b7 through t2,
   // b6 through t1 while b7 is clear and through the b6 register behind t3 once it is set.
-  // The return to mid-scale waits for the edge after TRACK0, so that it never races track's
-  // rise and switches the strips while the drivers still hold them.
+  // The gate opens in BIT7 to BIT0, TRACK0 and 0010. The return to mid-scale waits for the edge
+  // after TRACK0, so that it never races track's rise and switches the strips while the drivers
+  // still hold them.
   kairn_clock_gate ctl_gate (
       .clk   (clk),
       .enable(count[3] | (~count[2] & ~count[0])),

@@ -249,9 +249,8 @@ def test_area_without_a_figure_fails_and_writes_nothing(tmp_path, capsys, cases,
     assert not any((tmp_path / name).exists() for name in ("table.rst", "budget.rst", "area.rst"))
 
 
-def test_area_alone_needs_no_values(tmp_path):
+def test_a_run_without_values_writes_no_table(tmp_path):
     run = run_folder(tmp_path, "values_good.csv", model_log=None)
     (run / "spec" / "values.csv").unlink()
-    assert datasheet.main(outputs(run, tmp_path) + ["--area-only"]) == 0
-    assert "     - 9218.5\n" in (tmp_path / "area.rst").read_text()
-    assert not (tmp_path / "table.rst").exists()
+    assert datasheet.main(outputs(run, tmp_path)) == 1
+    assert not any((tmp_path / name).exists() for name in ("table.rst", "budget.rst", "area.rst"))
