@@ -42,6 +42,9 @@ four configurations ended with SIGNOFF PASS, and the five planted faults were ca
 differs from the transistors by one code on two or three of the 20 conversions at each corner,
 and every such input lies within 0.41 LSB of the model's transition toward the transistors' code
 (convert.model_transition_lsb, 0.21, 0.10, 0.13 and 0.41 LSB at tt, ss_cold, ss_hot and ff_hot).
+The `.ci/run` of commit 00498f0, on a fresh clone beside the same shared folder (1559 s, of which
+925 s in the spec check and 623 s in the faults), printed the same values in every row and the
+same verdicts.
 
 `signoff run --release` was then run on every configuration in the same clone, with HOME set to
 an empty folder as `.ci/run` sets it. Each ended with SIGNOFF PASS, and the converter's spec check
