@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -8,6 +9,11 @@ from kairn.netlist import subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 STRIPS = ROOT / "spice" / "kairn_strips.spice"
+DRAWING = ROOT / "bench" / "kairn_strips.toml"
+PLATES = ("topp", "topn")
+# the script's drawing has no substrate tap, so its extraction keeps the substrate as a node of
+# its own; in the macro the taps join it to vss, and the script writes both as vss
+SUBSTRATE = "untied_substrate"
 BITS = range(10)
 SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
 
@@ -70,6 +76,52 @@ def script_error_pct(extracted, script):
     return errors[worst], worst
 
 
+def extract_drawing(folder):
+    """Magic's extraction of the layout script's own drawing, by signoff extract, as couplings."""
+    folder.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["signoff", "extract", str(DRAWING), "kairn_strips", "--out", str(folder / "log"),
+                           "--to", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ValueError(f"signoff extract of the script's drawing exited {done.returncode}: "
+                         f"{(done.stdout + done.stderr).strip()[-400:]}")
+    return couplings(folder / "kairn_strips.spice", "kairn_strips")
+
+
+def grounded(caps):
+    """The couplings with the substrate node taken as vss."""
+    joined = defaultdict(float)
+    for pair, value in caps.items():
+        first, second = ("vss" if net == SUBSTRATE else net for net in pair)
+        if first != second:
+            joined[tuple(sorted((first, second)))] += value
+    return joined
+
+
+def strip_agreement(script, drawing, drawn):
+    """Every capacitance that the script writes (couplings and ground terms) and each plate's
+    whole capacitance against the extraction of the script's own drawing ("drawing"); each
+    plate's whole capacitance and each strip-to-plate coupling against the drawn kairn_cdac too
+    ("kairn_cdac"), whose strip nets also carry the drivers' wiring. By (what, where): the
+    difference as a share of the script's value in %, the extracted value and the script's, in fF."""
+    found = {}
+
+    def compare(what, where, extracted, expected):
+        if expected <= 0:
+            raise ValueError(f"the script's {what} is not positive")
+        found[(what, where)] = (100 * (extracted - expected) / expected, extracted, expected)
+
+    for pair, value in script.items():
+        compare(f"{pair[0]} to {pair[1]}", "drawing", drawing.get(pair, 0.0), value)
+    for plate in PLATES:
+        whole = top_plate_ff(script, plate)
+        compare(f"{plate} whole", "drawing", top_plate_ff(drawing, plate), whole)
+        compare(f"{plate} whole", "kairn_cdac", top_plate_ff(drawn, plate), whole)
+        for pair, value in script.items():
+            if plate in pair and re.fullmatch(r"db?\d", pair[0] if pair[1] == plate else pair[1]):
+                compare(f"{pair[0]} to {pair[1]}", "kairn_cdac", drawn.get(pair, 0.0), value)
+    return found
+
+
 def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     extracted = couplings(netlist, "kairn_cdac")
@@ -86,6 +138,18 @@ def main():
     print(f"worst_weight = {top} bit {bit}: {drawn[(top, bit)]:.4f} fF against {planned[(top, bit)]:.4f} fF")
     print(f"script_error_pct = {abs(error):.3f}")
 
+    drawing = grounded(extract_drawing(Path(os.environ["SIGNOFF_DIR"]) / "strips"))
+    found = strip_agreement(script, drawing, extracted)
+    for plate in PLATES:
+        print(f"{plate}_whole_script_ff = {top_plate_ff(script, plate):.3f}")
+        for where in ("drawing", "kairn_cdac"):
+            print(f"{plate}_whole_{where}_ff = {found[(f'{plate} whole', where)][1]:.3f}")
+    ground = max((key for key in found if key[0].endswith(" to vss")), key=lambda key: abs(found[key][0]))
+    worst = max(found, key=lambda key: abs(found[key][0]))
+    for label, (what, where) in (("worst_ground", ground), ("worst_strip_cap", worst)):
+        share, value, expected = found[(what, where)]
+        print(f"{label} = {what} in {where}: {value:.4f} fF against the script's {expected:.4f} fF, {share:+.2f}%")
+    print(f"strip_caps_error_pct = {abs(found[worst][0]):.3f}")
 
 if __name__ == "__main__":
     try:
