@@ -214,6 +214,29 @@ Strip weights against the drivers
    0.694 to 0.706. On the extracted cell the dac_caps bench read α = 0.717 on each top plate at
    tt, before the comparator's input is added.
 
+Strip ground terms against extraction
+   The strip script's ground terms were 12 to 30% above Magic's extraction of the script's own
+   drawing: d1 to vss 0.3676 fF against 0.2574 fF, each plate 16.48 fF against 14.50 fF, while
+   its couplings agreed within 0.2%. Row dac_cap_agreement compares only the weights, so no row
+   saw it. The script gave an edge beside a neighbour the share 2/π·atan(gap/height) of its
+   fringe and an open edge all of it, all to the shield. Magic's extractor spreads each edge's
+   fringe over the 8 µm halo beside it, cut short by the nearest metal4 within the shield halo:
+   the shield takes 2/π·atan(k·d) between its near and far distances, with k = 0.02 µm⁻¹ for
+   each aF/µm² of the pair's area capacitance (0.30 µm⁻¹ for metal4 over metal1), and the
+   substrate takes what is left up to the cut. The stubs past the shield's end go to the
+   substrate, and the shield's own edges fringe up to them. That form was read in Magic's
+   extractor source, and single metal4 strips over metal1, over the substrate and beside
+   neighbours at 0.3 to 3 µm, extracted by signoff extract in a scratch folder, gave the same
+   shares. The script now computes its ground terms so. It also described each short top row
+   as starting under its own spine, so the overlap was counted twice (0.37 fF on each plate);
+   the rows now start at the spine's far edge, which leaves the drawn union unchanged
+   (kairn_cdac's GDS compared layer by layer, labels too). The new row strip_cap_agreement
+   compares every value that the script writes with the extraction of its drawing, and the
+   plates and strip-to-plate couplings with the drawn kairn_cdac: 29.96% before the mend and
+   1.54% after (single dac_caps runs at tt), the worst now the plate's whole capacitance in the
+   drawn cell, whose switches add wiring. The weights, the drawing and the converter's rows are
+   unchanged; the script's own α now reads 0.726 and its plates 70.53 fF.
+
 Top-plate attenuation in the core
    The architecture's budgets take α, the switched weight over the whole top-plate capacitance,
    at no less than 0.70. The extracted kairn_cdac alone reads 0.717 on each top plate (dac_caps

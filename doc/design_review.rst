@@ -336,4 +336,9 @@ part of the work that will cover it; those parts stand in the pending list.
        top plate, and the ctl wires enter the driver column away from the top-plate pins or
        between vss guards.
      - Later: the whole macro, which stands in the pending list.
-
+   * - G1
+     - The strip script's ground terms were 12 to 30% above extraction, and no row compared them.
+     - minor
+     - The script's ground model follows the extractor's halo fringe, substrate share and shield
+       edges.
+     - Built now: row strip_cap_agreement.

@@ -57,13 +57,37 @@ def read_tech(path):
     tech["m4_m1_fringe"], = numbers(r"^\s*defaultsideoverlap\s+allm4\s+metal4\s+allm1\s+metal1\s+([\d.]+)")
     tech["m4_sub_area"], = numbers(r"^\s*defaultareacap\s+allm4\s+metal4\s+([\d.]+)")
     tech["m4_sub_fringe"], = numbers(r"^\s*defaultperimeter\s+allm4\s+metal4\s+([\d.]+)")
-    heights = {}
-    for layer in ("allm1", "allm4"):
-        bottom, thickness = numbers(rf"^\s*height\s+{layer}\s+([\d.]+)\s+([\d.]+)")
-        heights[layer] = (bottom, bottom + thickness)
-    tech["m4_over_m1"] = heights["allm4"][0] - heights["allm1"][1]
+    # the shield's own edges fringe up to the strips beyond them
+    tech["m1_m4_fringe"], = numbers(r"^\s*defaultsideoverlap\s+allm1\s+metal1\s+allm4\s+metal4\s+([\d.]+)")
     tech["halo"] = numbers(r"^\s*sidehalo\s+([\d.]+)")[0]
+    tech["shield_halo"] = numbers(r"^\s*fringeshieldhalo\s+([\d.]+)")[0]
     return tech
+
+
+# Magic's extractor spreads an edge's fringe over the halo beside it: the layer below, from a
+# distance n to f off the edge, takes the share reach(f) - reach(n) of the fringe per unit length,
+# reach(d) = 2/pi atan(k d), where k is 0.02 um^-1 for each aF/um^2 of the pair's area capacitance,
+# a constant of the extractor's own and not of the tech file
+REACH_PER_AREA_CAP = 0.02
+
+
+def reach(area_cap, distance):
+    return 2 / math.pi * math.atan(REACH_PER_AREA_CAP * area_cap * distance)
+
+
+def covered(edge, shield, outward):
+    """The shield's span along the outward normal of an edge, as (near, far) off the edge, or None.
+    edge: (axis, position, t0, t1), the edge at x (axis "x") or y = position, from t0 to t1."""
+    axis, position, t0, t1 = edge
+    x0, y0, x1, y1 = shield
+    low, high = (x0, x1) if axis == "x" else (y0, y1)
+    if outward > 0:
+        near, far = low - position, high - position
+    else:
+        near, far = position - high, position - low
+    if far <= 0:
+        return None
+    return max(near, 0.0), far
 
 
 class Strip:
@@ -123,7 +147,8 @@ def place(tech, unit_um, rows, trims):
         while group < tops and short[group]:
             group += 1
         # a run of short rows joins the full row next to it through its own spine, which abuts that
-        # row rather than overlapping it, so that no edge is counted twice
+        # row, and the short rows start at the spine's far edge: no two pieces overlap, so that no
+        # edge or area is counted twice
         if group < tops:
             y0, y1 = 3 * first * pitch, 3 * group * pitch
         else:
@@ -132,7 +157,7 @@ def place(tech, unit_um, rows, trims):
         right = min(crossed) - SPINE_GAP_UM
         strips.append(Strip("topp", right - width, right, y0, y1))
         for run in range(first, group):
-            left[run] = right - width
+            left[run] = right
     for group in range(tops):
         y0 = 3 * group * pitch
         strips.append(Strip("topp", left[group], ROW_UM, y0, y0 + width))
@@ -189,7 +214,44 @@ def facing(strips, halo):
     return pairs
 
 
-def couplings(strips, tech):
+def shared_area(a, b):
+    return max(min(a[2], b[2]) - max(a[0], b[0]), 0.0) * max(min(a[3], b[3]) - max(a[1], b[1]), 0.0)
+
+
+def edges(box):
+    """The four edges of a rectangle (x0, y0, x1, y1), each with its outward direction."""
+    x0, y0, x1, y1 = box
+    return [(("x", x0, y0, y1), -1), (("x", x1, y0, y1), 1), (("y", y0, x0, x1), -1), (("y", y1, x0, x1), 1)]
+
+
+def open_spans(s, edge, outward, strips, halo):
+    """The edge cut where other strips face it within the halo, nearest first, as (t0, t1, stop):
+    stop is the distance to the strip that ends the edge's halo there, or None where none does."""
+    axis, position, t0, t1 = edge
+    found = []
+    for b in strips:
+        if b is s:
+            continue
+        low, high = (b.x0, b.x1) if axis == "x" else (b.y0, b.y1)
+        along = (b.y0, b.y1) if axis == "x" else (b.x0, b.x1)
+        gap = low - position if outward > 0 else position - high
+        if -1e-9 <= gap <= halo and along[1] > t0 and along[0] < t1:
+            found.append((max(gap, 0.0), along))
+    spans, result = [(t0, t1)], []
+    for gap, (low, high) in sorted(found):
+        remaining = []
+        for s0, s1 in spans:
+            o0, o1 = max(s0, low), min(s1, high)
+            if o1 - o0 > 1e-9:
+                result.append((o0, o1, gap))
+                remaining += [span for span in ((s0, o0), (o1, s1)) if span[1] - span[0] > 1e-9]
+            else:
+                remaining.append((s0, s1))
+        spans = remaining
+    return result + [(s0, s1, None) for s0, s1 in spans]
+
+
+def couplings(strips, tech, shield_boxes):
     caps = defaultdict(float)
     stray = defaultdict(float)
     tops = {"p": "topp", "n": "topn"}
@@ -209,26 +271,49 @@ def couplings(strips, tech):
         if not b.net.startswith("top") and a.net == tops["n" if b.side == "p" else "p"]:
             stray[b.side] += value
 
-    # shield below: area, plus the share of each edge's fringe that a neighbour does not take
-    near = defaultdict(list)
-    for a, b, axis, overlap, gap in pairs:
-        near[(id(a), axis, "high")].append((overlap, gap))
-        near[(id(b), axis, "low")].append((overlap, gap))
+    # ground: the area over the shield to it and the rest to the substrate; each edge's fringe
+    # over the halo beside it, cut short by the nearest strip within the shield halo, to the
+    # shield where the shield lies under it and otherwise to the substrate, which the macro's taps
+    # join to vss; and the shield's own edges' fringe up to strips beyond them
+    m1_area, m1_fringe = tech["m4_m1_area"], tech["m4_m1_fringe"]
+    sub_area, sub_fringe = tech["m4_sub_area"], tech["m4_sub_fringe"]
     for s in strips:
-        # the route to the switches lies below the shield, over the substrate
-        if s.y1 < -SHIELD_MARGIN_UM:
-            area, fringe, height = tech["m4_sub_area"], tech["m4_sub_fringe"], tech["m4_over_m1"]
-        else:
-            area, fringe, height = tech["m4_m1_area"], tech["m4_m1_fringe"], tech["m4_over_m1"]
-        value = area * (s.x1 - s.x0) * (s.y1 - s.y0)
-        for axis, length in (("y", s.x1 - s.x0), ("x", s.y1 - s.y0)):
-            for side in ("low", "high"):
-                covered = 0.0
-                for overlap, gap in near[(id(s), axis, side)]:
-                    value += fringe * overlap * 2 / math.pi * math.atan(gap / height)
-                    covered += overlap
-                value += fringe * max(length - covered, 0.0)
+        box = (s.x0, s.y0, s.x1, s.y1)
+        over = sum(shared_area(box, shield) for shield in shield_boxes)
+        value = m1_area * over + sub_area * ((s.x1 - s.x0) * (s.y1 - s.y0) - over)
+        for edge, outward in edges(box):
+            for t0, t1, stop in open_spans(s, edge, outward, strips, tech["shield_halo"]):
+                depth = tech["halo"] if stop is None else min(stop, tech["halo"])
+                cuts = {t0, t1}
+                for x0, y0, x1, y1 in shield_boxes:
+                    along = (y0, y1) if edge[0] == "x" else (x0, x1)
+                    cuts |= {t for t in along if t0 < t < t1}
+                cuts = sorted(cuts)
+                for u0, u1 in zip(cuts, cuts[1:]):
+                    piece = (edge[0], edge[1], u0, u1)
+                    shielded_m1 = shielded_sub = 0.0
+                    for shield in shield_boxes:
+                        along = (shield[1], shield[3]) if edge[0] == "x" else (shield[0], shield[2])
+                        span = covered(piece, shield, outward)
+                        if span is None or not along[0] <= (u0 + u1) / 2 <= along[1]:
+                            continue
+                        near, far = min(span[0], depth), min(span[1], depth)
+                        shielded_m1 += reach(m1_area, far) - reach(m1_area, near)
+                        shielded_sub += reach(sub_area, far) - reach(sub_area, near)
+                    seen = 1.0 if stop is None else reach(sub_area, stop)
+                    value += (u1 - u0) * (m1_fringe * shielded_m1 + sub_fringe * (seen - shielded_sub))
         add(s.net, "vss", value)
+    # no other met1 lies within the halo of a shield's edge to cut it short
+    for shield in shield_boxes:
+        for edge, outward in edges(shield):
+            for s in strips:
+                along = (s.y0, s.y1) if edge[0] == "x" else (s.x0, s.x1)
+                length = min(along[1], edge[3]) - max(along[0], edge[2])
+                span = covered(edge, (s.x0, s.y0, s.x1, s.y1), outward)
+                if length <= 0 or span is None:
+                    continue
+                near, far = min(span[0], tech["halo"]), min(span[1], tech["halo"])
+                add(s.net, "vss", tech["m1_m4_fringe"] * length * (reach(m1_area, far) - reach(m1_area, near)))
 
     return caps, stray
 
@@ -290,13 +375,13 @@ def main():
     for _ in range(30):
         upper, height = place(tech, unit_um, rows, trims)
         strips = upper + mirror(upper)
-        caps, stray = couplings(strips, tech)
+        caps, stray = couplings(strips, tech, shields(height))
         for bit in range(10):
             pair = (caps[tuple(sorted((f"d{bit}", "topp")))] - caps[tuple(sorted((f"db{bit}", "topp")))]) / 1000.0
             trims[bit] -= 0.7 * (pair / UNIT_FF - WEIGHTS[bit]) * unit_um
     upper, height = place(tech, unit_um, rows, trims)
     strips = upper + mirror(upper)
-    caps, stray = couplings(strips, tech)
+    caps, stray = couplings(strips, tech, shields(height))
 
     build = ROOT / "build"
     build.mkdir(exist_ok=True)

@@ -94,6 +94,10 @@ the model.
 | dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 1 | LSB | tt | 0 | 1 | met |
 | effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.311 | ns | ff_hot | 0.311 | 1.039 | met |
 
+Of the two rows on the layout script's strip capacitances, dac_cap_agreement compares only the
+weights of the drawn kairn_cdac (d to a plate less db to that plate) with the script's, and
+strip_cap_agreement compares every capacitance that the script writes, ground terms included.
+
 The error budget at the corner of the lowest ENOB is the opening table of the datasheet,
 doc/datasheet.rst, which also gives the pins, the conversion timing, every row with the source of
 its figure, the areas and the main curves.
@@ -233,7 +237,7 @@ everything that failed stands in `signoff/pending` with its reason.
 | spice/ | hand-written subcircuits, one block a file, and kairn_strips.spice, the strip estimates written by layout/kairn_strips.py |
 | rtl/ | kairn_sar, its clock gate's simulation model and its testbenches |
 | flow/ | the OpenROAD flow's script, configuration, SDC and post-tree hook, the kit clock gate for synthesis, and the timing and power scripts of the flow bench |
-| bench/ | ngspice testbenches, the model bench's three decks, the co-simulation wrapper and the routed netlist's activity testbench |
+| bench/ | ngspice testbenches, the model bench's three decks, the co-simulation wrapper, the routed netlist's activity testbench, and the configuration by which the dac_caps bench extracts the strip script's own drawing |
 | kairn/ | the behavioural model and its bench runner, measurement code, the convert and flow bench runners, the dac_caps reduction, the sampling and track post-processors, and the datasheet's table and plot scripts |
 | layout/ | the Magic scripts that draw kairn_cdac, kairn_bootstrap and kairn_comparator, the strip geometry script, and the script that draws the layout picture |
 | signoff/ | the sign-off configurations (the converter and each drawn block), the locked limits and the pending list |
