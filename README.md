@@ -31,8 +31,8 @@ SR latch compares the top plates once per bit, and a synchronous SystemVerilog c
 ## Results
 
 The specification's table as `signoff run signoff/kairn.toml` printed it in the `.ci/run` of
-commit 20dd2e7 on a clean clone with HOME unset (2026-12-25, 1644 s on 8 cores, of which 997 s in
-the spec check and 635 s in the five planted faults). Every row that runs on transistors was
+commit b92a6ff on a clean clone with HOME unset (2026-12-26, 1595 s on 8 cores, of which 911 s in
+the spec check and 671 s in the five planted faults). Every row that runs on transistors was
 simulated on the extraction of the three drawn blocks, with the kit cells from the kit's layout,
 and the model's rows take their parameters from the model bench's decks of the same extraction at
 the same corner. The flow's rows come from the flow bench's own run of the stock OpenROAD flow in
@@ -42,13 +42,13 @@ four configurations ended with SIGNOFF PASS, and the five planted faults were ca
 differs from the transistors by one code on two or three of the 20 conversions at each corner,
 and every such input lies within 0.41 LSB of the model's transition toward the transistors' code
 (convert.model_transition_lsb, 0.21, 0.10, 0.13 and 0.41 LSB at tt, ss_cold, ss_hot and ff_hot).
-The `.ci/run` of commit 00498f0, on a fresh clone beside the same shared folder (1559 s, of which
-925 s in the spec check and 623 s in the faults), printed the same values in every row and the
-same verdicts.
+The `.ci/run` of commit 20dd2e7 (1644 s) printed the same values in every row that it had, and the
+same verdicts; the row strip_cap_agreement came later.
 
-`signoff run --release` was then run on every configuration in the same clone, with HOME set to
-an empty folder as `.ci/run` sets it. Each ended with SIGNOFF PASS, and the converter's spec check
-printed the same figures as the table below:
+`signoff run --release` was run on every configuration in the clone of commit 20dd2e7, before
+that row was added, with HOME set to an empty folder as `.ci/run` sets it. Each ended with
+SIGNOFF PASS, and the converter's spec check printed the same figures as the table below in
+every row but that one:
 
     SIGNOFF PASS kairn: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
     SIGNOFF PASS kairn_bootstrap: 5 passed; not applicable: lef, rebuilt, goals, faults
@@ -91,6 +91,7 @@ the model.
 | comparator offset at its pins, mean less and plus 3 sigma over fixed-seed mismatch samples, both held; the -0.5 dBFS sine leaves 50 mV of the +-0.9 V range at either end, which the extracted core's alpha of 0.593 to 0.600 brings to 29 mV at the pins | at least -29, at most 29 | -23.784 | mV | tt, 3sigma of 16 samples | -23.784 | 23.324 | met |
 | ENOB of the -0.5 dBFS near-Nyquist sine with the comparator offset at +29 mV and at -29 mV at the pins, the lower, model | at least 7.2 | 7.797 | bit | ff_hot | 7.797 | 7.8417 | met |
 | model's sampling SFDR without quantization against a sampling simulation that it was not fitted to, distortion fitted on 32 held samples of 4.6875 MHz at -0.5 dBFS and judged on 32 held samples of 1.5625 MHz at -6 dBFS | at most 3 | 0.4 | dB | ss_hot | 0.02 | 0.4 | met |
+| largest difference of any capacitance that the layout script writes from extraction, as a share of the script's value: every coupling and ground term and each plate's whole capacitance against the script's own drawing, and each plate's whole capacitance and strip-to-plate coupling against the drawn kairn_cdac | at most 10 | 1.537 | % | tt | 1.537 | 1.537 | met |
 | dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 1 | LSB | tt | 0 | 1 | met |
 | effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.311 | ns | ff_hot | 0.311 | 1.039 | met |
 
@@ -203,7 +204,7 @@ logic stands apart from it.
 | kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
 
 The areas are the CELL.area_um2 figures that `signoff run` printed on each block's configuration
-in the clean-clone `.ci/run` of commit 20dd2e7, the same as in earlier runs since no block was
+in the clean-clone `.ci/run` of commit b92a6ff, the same as in earlier runs since no block was
 redrawn. The datasheet's area table is generated from those reports and the flow bench's die area
 (3587.4 µm²), and gives the macro as their sum, 8774.8 µm², until the macro is drawn.
 
