@@ -26,6 +26,7 @@ SOURCES = {
     "offset": "extracted layout",
     "convert": "extracted layout",
     "dac_caps": "extracted layout",
+    "schematic": "schematic against extracted layout",
     "logic": "logic simulation",
     "flow": "routed flow",
 }

@@ -84,9 +84,10 @@ def noise_parameters(vtop):
     return parameters(vtop=round(vtop, 4), vhold=INTEGRATION_HOLD)
 
 
-def compose(name, directory, extra="", folder_name=None, replace=None):
-    """A runnable deck: the bench deck's title, the corner's header, the extracted cells and the kit
-    cells, then the bench deck with its relative includes made absolute and any line replaced."""
+def compose(name, directory, extra="", folder_name=None, replace=None, cells=None):
+    """A runnable deck: the bench deck's title, the corner's header, the extracted cells (or the
+    netlists given as cells) and the kit cells, then the bench deck with its relative includes made
+    absolute and any line replaced."""
     lines = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
     body = [re.sub(r"^\.include\s+(?!/)(\S+)", lambda found: f".include {ROOT / found.group(1)}", line)
             for line in lines[1:]]
@@ -96,7 +97,7 @@ def compose(name, directory, extra="", folder_name=None, replace=None):
         body[body.index(old)] = new
     deck = [lines[0],
             f".include {Path(os.environ['SIGNOFF_HEADER']).resolve()}",
-            f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}",
+            *(f".include {Path(path).resolve()}" for path in cells or [os.environ["SIGNOFF_NETLIST"]]),
             f".include {directory / 'kit_cells.spice'}",
             extra] + body
     folder = directory / (folder_name or name)
