@@ -32,7 +32,18 @@ $(STRIPS) &: layout/kairn_strips.py
 	$(PYTHON) layout/kairn_strips.py
 
 # each cell is drawn in a folder of its own, since the device generators' cells carry hashed names
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+# the netlists that LVS matches against the drawn blocks, written here at each build: each block's
+# schematic less its lines marked "schematic view" (the strip capacitors and the wire estimates,
+# which the drawn cell holds as wiring), with its includes taken from the project's root; no
+# capacitor element may remain
+build/lvs/%.spice: spice/%.spice
+	@mkdir -p build/lvs
+	sed -e '1i * written by make from $<, less its schematic view lines: the netlist that LVS matches' \
+	  -e '/ \$$ schematic view$$/d' -e 's#^\.include \([^/ ][^ ]*\)$$#.include spice/\1#' $< > $@.new
+	! grep -inE "^c|schematic view$$" $@.new
+	mv $@.new $@
 
 build/gds/kairn_cdac.gds: $(STRIPS)
 build/gds/kairn_cdac.gds build/gds/kairn_bootstrap.gds build/gds/kairn_comparator.gds: layout/kairn_draw.tcl

@@ -15,7 +15,9 @@ Comparator input noise
 Strip capacitors missing from the benches
    kairn_core instantiated kairn_strips without including its file, and kairn_strips is not a
    listed cell, so every bench that loads the core stopped with an unknown subcircuit. The core
-   file now includes kairn_strips.spice, which the layout script writes.
+   file then included kairn_strips.spice. Once kairn_cdac was drawn, the benches simulated its
+   extraction, which holds the strips as wiring, and the strips left the core; kairn_cdac's
+   schematic view carries them now (Strip capacitors missing from the schematic).
 
 Reset test and power-up
    The first reset test declared enable with an initial value of 0. An initializer produces no
@@ -236,6 +238,24 @@ Strip ground terms against extraction
    1.54% after (single dac_caps runs at tt), the worst now the plate's whole capacitance in the
    drawn cell, whose switches add wiring. The weights, the drawing and the converter's rows are
    unchanged; the script's own α now reads 0.726 and its plates 70.53 fF.
+
+Strip capacitors missing from the schematic
+   When the strips left the core, no netlist of the schematic placed them: kairn_cdac's netlist
+   held the drivers and switches alone, because it was also the netlist that LVS matches, and a
+   capacitor element there fails LVS (design review R2). No bench simulated the schematic, so the
+   schematic core that a user simulates neither sampled nor stepped. The schematic bench now runs
+   one short dac deck on the schematic views and on the extraction side by side; before the mend
+   it read a sampling gain of 0 against −0.5968 and a ctl7 step of 0 against −268.33 mV
+   (single run at tt). kairn_cdac's schematic view now places kairn_strips, in a line marked
+   "schematic view", and each block's configuration matches its layout against
+   build/lvs/CELL.spice, which make writes from the schematic less such lines. With the strips
+   alone the schematic read −0.6388 and −287.27 mV, 7.06% above the extraction against the row's
+   5%: the schematic views had none of the blocks' own wiring on the top plates, about 3.4 fF on
+   each comparator input (1.2 fF of it between the two) and 0.95 fF on each plate's wire to its
+   switch, figures read from the drawn cells' extraction. Those wire estimates now stand in
+   kairn_comparator's and kairn_cdac's schematic views, marked the same way, and the row reads
+   0.37% (gain −0.5988, step −269.32 mV, single run at tt). The extracted netlists that the
+   benches simulate are unchanged, subcircuit by subcircuit.
 
 Top-plate attenuation in the core
    The architecture's budgets take α, the switched weight over the whole top-plate capacitance,

@@ -342,3 +342,9 @@ part of the work that will cover it; those parts stand in the pending list.
      - The script's ground model follows the extractor's halo fringe, substrate share and shield
        edges.
      - Built now: row strip_cap_agreement.
+   * - G2
+     - The schematic core carried no strip capacitors, so it neither sampled nor stepped, and no
+       bench simulated it.
+     - minor
+     - Strips and top-plate wire estimates in the schematic views; LVS matches a copy without them.
+     - Built now: row schematic_core.

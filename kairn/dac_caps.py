@@ -151,6 +151,7 @@ def main():
         print(f"{label} = {what} in {where}: {value:.4f} fF against the script's {expected:.4f} fF, {share:+.2f}%")
     print(f"strip_caps_error_pct = {abs(found[worst][0]):.3f}")
 
+
 if __name__ == "__main__":
     try:
         main()

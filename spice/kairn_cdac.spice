@@ -1,5 +1,6 @@
-* kairn dac array
+* kairn dac array: the drivers, the top-plate switches and, in the schematic view, the strips
 .include kairn_dacdrv.spice
+.include kairn_strips.spice $ schematic view
 
 .subckt kairn_cdac topp topn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 track vref vdd vss
@@ -70,5 +71,20 @@ xdrv7 ctl7 en enb d7 db7 vref vdd vss kairn_dacdrv64
 xdrv8 ctl8 en enb d8 db8 vref vdd vss kairn_dacdrv64
 * termination unit held at zero, sized as the smallest weights
 xdrv9 vss en enb d9 db9 vref vdd vss kairn_dacdrv1
+
+* lines marked "schematic view" are the schematic's alone: the drawn cell holds them as wiring,
+* which its extraction gives, and the netlist that LVS matches (build/lvs/kairn_cdac.spice) leaves
+* them out
+* strip arrays: the kit has no such device, so the schematic carries them as capacitor elements with
+* the layout script's values (kairn_strips.spice)
+xstrips topp topn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 vss kairn_strips $ schematic view
+* wire estimates: each plate's wire to its switch runs beside vref, the switch gate and vdd, about
+* 0.95 fF in the drawn cell's extraction
+cwswp topp vref 0.65f $ schematic view
+cwswn topn vref 0.65f $ schematic view
+cwgp topp topgate 0.15f $ schematic view
+cwgn topn topgate 0.15f $ schematic view
+cwvp topp vdd 0.15f $ schematic view
+cwvn topn vdd 0.15f $ schematic view
 
 .ends

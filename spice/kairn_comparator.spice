@@ -21,6 +21,17 @@ xinpc xa inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=
 xinnc xb inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinnd xb inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinpd xa inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wire estimates of the inputs, which load the top plates, in lines marked "schematic view": the
+* drawn cell holds them as wiring, and the netlist that LVS matches (build/lvs/kairn_comparator.spice)
+* leaves them out. The two input wires run side by side to the pair's gates, beside vdd and over
+* the tail and the drains, about 3.4 fF each in the drawn cell's extraction
+cwinp inp vdd 1.2f $ schematic view
+cwinn inn vdd 1.2f $ schematic view
+cwin inp inn 1.2f $ schematic view
+cwtp inp tail 0.45f $ schematic view
+cwtn inn tail 0.45f $ schematic view
+cwxp inp xa 0.35f $ schematic view
+cwxn inn xb 0.35f $ schematic view
 
 * no integration capacitors
 * the extracted wiring puts about 10 fF on xa and on xb, the integration capacitance the noise

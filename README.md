@@ -225,7 +225,17 @@ The datasheet's tables and curves are drawn from a finished `signoff run` of the
 
 `bash .ci/run` installs what is missing, builds from clean and runs `make check`. `make test` runs
 the measurement code's own tests alone. `signoff sim signoff/kairn.toml BENCH --corner CORNER`
-runs one bench at one corner.
+runs one bench at one corner on the extracted blocks, and with `--schematic` on their schematic
+views.
+
+Each drawn block has two netlists. Its schematic view is spice/CELL.spice, which
+`signoff sim signoff/kairn.toml BENCH --schematic` and the schematic bench simulate: kairn_cdac's
+carries the strips as capacitor elements with the layout script's values, and kairn_cdac's and
+kairn_comparator's carry estimated wire loads on the top plates, each in a line marked
+"schematic view". LVS, in each block's own configuration, matches the layout against
+build/lvs/CELL.spice, which `make layout` writes from the schematic view less those lines, since
+the drawn cell holds them as wiring. The benches of kairn.toml simulate the blocks' extraction,
+where the strips are wiring capacitance, so none counts them twice.
 
 The project needs `signoff`, its sign-off tool, which judges every row of the specification from
 the benches here. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -235,7 +245,7 @@ everything that failed stands in `signoff/pending` with its reason.
 
 | Folder | Contents |
 |---|---|
-| spice/ | hand-written subcircuits, one block a file, and kairn_strips.spice, the strip estimates written by layout/kairn_strips.py |
+| spice/ | hand-written subcircuits, one block a file, each drawn block's as its schematic view, and kairn_strips.spice, the strip estimates written by layout/kairn_strips.py |
 | rtl/ | kairn_sar, its clock gate's simulation model and its testbenches |
 | flow/ | the OpenROAD flow's script, configuration, SDC and post-tree hook, the kit clock gate for synthesis, and the timing and power scripts of the flow bench |
 | bench/ | ngspice testbenches, the model bench's three decks, the co-simulation wrapper, the routed netlist's activity testbench, and the configuration by which the dac_caps bench extracts the strip script's own drawing |
