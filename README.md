@@ -31,8 +31,8 @@ SR latch compares the top plates once per bit, and a synchronous SystemVerilog c
 ## Results
 
 The specification's table as `signoff run signoff/kairn.toml` printed it in the `.ci/run` of
-commit b92a6ff on a clean clone with HOME unset (2026-12-26, 1595 s on 8 cores, of which 911 s in
-the spec check and 671 s in the five planted faults). Every row that runs on transistors was
+commit f6e6e41 on a clean clone with HOME unset (2026-12-26, 1604 s on 8 cores, of which 934 s in
+the spec check and 655 s in the five planted faults). Every row that runs on transistors was
 simulated on the extraction of the three drawn blocks, with the kit cells from the kit's layout,
 and the model's rows take their parameters from the model bench's decks of the same extraction at
 the same corner. The flow's rows come from the flow bench's own run of the stock OpenROAD flow in
@@ -43,12 +43,12 @@ differs from the transistors by one code on two or three of the 20 conversions a
 and every such input lies within 0.41 LSB of the model's transition toward the transistors' code
 (convert.model_transition_lsb, 0.21, 0.10, 0.13 and 0.41 LSB at tt, ss_cold, ss_hot and ff_hot).
 The `.ci/run` of commit 20dd2e7 (1644 s) printed the same values in every row that it had, and the
-same verdicts; the row strip_cap_agreement came later.
+same verdicts; the rows strip_cap_agreement and schematic_core came later.
 
 `signoff run --release` was run on every configuration in the clone of commit 20dd2e7, before
-that row was added, with HOME set to an empty folder as `.ci/run` sets it. Each ended with
+those rows were added, with HOME set to an empty folder as `.ci/run` sets it. Each ended with
 SIGNOFF PASS, and the converter's spec check printed the same figures as the table below in
-every row but that one:
+every other row:
 
     SIGNOFF PASS kairn: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
     SIGNOFF PASS kairn_bootstrap: 5 passed; not applicable: lef, rebuilt, goals, faults
@@ -92,6 +92,7 @@ the model.
 | ENOB of the -0.5 dBFS near-Nyquist sine with the comparator offset at +29 mV and at -29 mV at the pins, the lower, model | at least 7.2 | 7.797 | bit | ff_hot | 7.797 | 7.8417 | met |
 | model's sampling SFDR without quantization against a sampling simulation that it was not fitted to, distortion fitted on 32 held samples of 4.6875 MHz at -0.5 dBFS and judged on 32 held samples of 1.5625 MHz at -6 dBFS | at most 3 | 0.4 | dB | ss_hot | 0.02 | 0.4 | met |
 | largest difference of any capacitance that the layout script writes from extraction, as a share of the script's value: every coupling and ground term and each plate's whole capacitance against the script's own drawing, and each plate's whole capacitance and strip-to-plate coupling against the drawn kairn_cdac | at most 10 | 1.537 | % | tt | 1.537 | 1.537 | met |
+| schematic core against the extracted core, the larger difference of the top plates' sampling gain and of their step when ctl7 falls from mid-scale, as a share of the extracted core's | at most 5 | 0.37 | % | tt | 0.37 | 0.37 | met |
 | dc inputs at +0.88 V and -0.88 V read within one code of 253 and 2, whole circuit on transistors | at most 1 | 1 | LSB | tt | 0 | 1 | met |
 | effective sampling instant before the top-plate switch gate's crossing, fitted with the offset over the sine conversions; bounded so that a slipped clock cycle cannot hide in the fit | at least 0, at most 1.5 | 0.311 | ns | ff_hot | 0.311 | 1.039 | met |
 
@@ -204,7 +205,7 @@ logic stands apart from it.
 | kairn_comparator | 323.01 | StrongARM with common-centroid input pair, NOR SR latch, output buffer |
 
 The areas are the CELL.area_um2 figures that `signoff run` printed on each block's configuration
-in the clean-clone `.ci/run` of commit b92a6ff, the same as in earlier runs since no block was
+in the clean-clone `.ci/run` of commit f6e6e41, the same as in earlier runs since no block was
 redrawn. The datasheet's area table is generated from those reports and the flow bench's die area
 (3587.4 µm²), and gives the macro as their sum, 8774.8 µm², until the macro is drawn.
 
