@@ -75,12 +75,18 @@ def reach(area_cap, distance):
     return 2 / math.pi * math.atan(REACH_PER_AREA_CAP * area_cap * distance)
 
 
-def covered(edge, shield, outward):
-    """The shield's span along the outward normal of an edge, as (near, far) off the edge, or None.
+def extent(box, axis):
+    """A rectangle (x0, y0, x1, y1) across an edge of this axis (along its normal) and along it;
+    an edge of axis "x" stands at one x and runs along y."""
+    x0, y0, x1, y1 = box
+    return ((x0, x1), (y0, y1)) if axis == "x" else ((y0, y1), (x0, x1))
+
+
+def covered(edge, box, outward):
+    """A rectangle's span along the outward normal of an edge, as (near, far) off the edge, or None.
     edge: (axis, position, t0, t1), the edge at x (axis "x") or y = position, from t0 to t1."""
     axis, position, t0, t1 = edge
-    x0, y0, x1, y1 = shield
-    low, high = (x0, x1) if axis == "x" else (y0, y1)
+    (low, high), _ = extent(box, axis)
     if outward > 0:
         near, far = low - position, high - position
     else:
@@ -94,6 +100,10 @@ class Strip:
     def __init__(self, net, x0, x1, y0, y1, side="p"):
         self.net, self.side = net, side
         self.x0, self.x1, self.y0, self.y1 = x0, x1, y0, y1
+
+    @property
+    def box(self):
+        return self.x0, self.y0, self.x1, self.y1
 
 
 def bands(unit_um):
@@ -180,37 +190,14 @@ def mirror(strips):
 
 
 def facing(strips, halo):
-    # nearest same-layer edge above and to the right of each strip, as the extractor pairs them
+    # nearest same-layer edge above and to the right of each strip, as the extractor pairs them,
+    # each pair once: (strip, neighbour, axis, length facing, gap)
     pairs = []
     for a in strips:
-        for axis in ("y", "x"):
-            if axis == "y":
-                span, edge = (a.x0, a.x1), a.y1
-                candidates = [b for b in strips if b is not a and b.y0 >= edge - 1e-9
-                              and b.y0 - edge <= halo and b.x1 > span[0] and b.x0 < span[1]]
-                distance = lambda b: b.y0 - edge
-                along = lambda b: (b.x0, b.x1)
-            else:
-                span, edge = (a.y0, a.y1), a.x1
-                candidates = [b for b in strips if b is not a and b.x0 >= edge - 1e-9
-                              and b.x0 - edge <= halo and b.y1 > span[0] and b.y0 < span[1]]
-                distance = lambda b: b.x0 - edge
-                along = lambda b: (b.y0, b.y1)
-            open_spans = [span]
-            for b in sorted(candidates, key=distance):
-                low, high = along(b)
-                remaining = []
-                for s0, s1 in open_spans:
-                    o0, o1 = max(s0, low), min(s1, high)
-                    if o1 - o0 > 1e-9:
-                        pairs.append((a, b, axis, o1 - o0, distance(b)))
-                        if o0 > s0:
-                            remaining.append((s0, o0))
-                        if s1 > o1:
-                            remaining.append((o1, s1))
-                    else:
-                        remaining.append((s0, s1))
-                open_spans = remaining
+        for edge, outward in edges(a.box):
+            if outward > 0:
+                pairs += [(a, b, edge[0], t1 - t0, gap)
+                          for t0, t1, b, gap in beside(a, edge, outward, strips, halo) if b is not None]
     return pairs
 
 
@@ -224,31 +211,30 @@ def edges(box):
     return [(("x", x0, y0, y1), -1), (("x", x1, y0, y1), 1), (("y", y0, x0, x1), -1), (("y", y1, x0, x1), 1)]
 
 
-def open_spans(s, edge, outward, strips, halo):
-    """The edge cut where other strips face it within the halo, nearest first, as (t0, t1, stop):
-    stop is the distance to the strip that ends the edge's halo there, or None where none does."""
+def beside(s, edge, outward, strips, halo):
+    """The edge cut where other strips face it within the halo, nearest first, as (t0, t1, strip,
+    gap), and where none does, as (t0, t1, None, None)."""
     axis, position, t0, t1 = edge
     found = []
     for b in strips:
         if b is s:
             continue
-        low, high = (b.x0, b.x1) if axis == "x" else (b.y0, b.y1)
-        along = (b.y0, b.y1) if axis == "x" else (b.x0, b.x1)
+        (low, high), along = extent(b.box, axis)
         gap = low - position if outward > 0 else position - high
         if -1e-9 <= gap <= halo and along[1] > t0 and along[0] < t1:
-            found.append((max(gap, 0.0), along))
+            found.append((max(gap, 0.0), along, b))
     spans, result = [(t0, t1)], []
-    for gap, (low, high) in sorted(found):
+    for gap, (low, high), b in sorted(found, key=lambda item: item[0]):
         remaining = []
         for s0, s1 in spans:
             o0, o1 = max(s0, low), min(s1, high)
             if o1 - o0 > 1e-9:
-                result.append((o0, o1, gap))
+                result.append((o0, o1, b, gap))
                 remaining += [span for span in ((s0, o0), (o1, s1)) if span[1] - span[0] > 1e-9]
             else:
                 remaining.append((s0, s1))
         spans = remaining
-    return result + [(s0, s1, None) for s0, s1 in spans]
+    return result + [(s0, s1, None, None) for s0, s1 in spans]
 
 
 def couplings(strips, tech, shield_boxes):
@@ -278,22 +264,20 @@ def couplings(strips, tech, shield_boxes):
     m1_area, m1_fringe = tech["m4_m1_area"], tech["m4_m1_fringe"]
     sub_area, sub_fringe = tech["m4_sub_area"], tech["m4_sub_fringe"]
     for s in strips:
-        box = (s.x0, s.y0, s.x1, s.y1)
-        over = sum(shared_area(box, shield) for shield in shield_boxes)
+        over = sum(shared_area(s.box, shield) for shield in shield_boxes)
         value = m1_area * over + sub_area * ((s.x1 - s.x0) * (s.y1 - s.y0) - over)
-        for edge, outward in edges(box):
-            for t0, t1, stop in open_spans(s, edge, outward, strips, tech["shield_halo"]):
+        for edge, outward in edges(s.box):
+            for t0, t1, _, stop in beside(s, edge, outward, strips, tech["shield_halo"]):
                 depth = tech["halo"] if stop is None else min(stop, tech["halo"])
-                cuts = {t0, t1}
-                for x0, y0, x1, y1 in shield_boxes:
-                    along = (y0, y1) if edge[0] == "x" else (x0, x1)
-                    cuts |= {t for t in along if t0 < t < t1}
-                cuts = sorted(cuts)
+                # cut where a shield's side crosses the edge, so that each piece lies beside a
+                # shield along its whole length or not at all
+                cuts = sorted({t0, t1} | {t for shield in shield_boxes for t in extent(shield, edge[0])[1]
+                                          if t0 < t < t1})
                 for u0, u1 in zip(cuts, cuts[1:]):
                     piece = (edge[0], edge[1], u0, u1)
                     shielded_m1 = shielded_sub = 0.0
                     for shield in shield_boxes:
-                        along = (shield[1], shield[3]) if edge[0] == "x" else (shield[0], shield[2])
+                        along = extent(shield, edge[0])[1]
                         span = covered(piece, shield, outward)
                         if span is None or not along[0] <= (u0 + u1) / 2 <= along[1]:
                             continue
@@ -307,9 +291,9 @@ def couplings(strips, tech, shield_boxes):
     for shield in shield_boxes:
         for edge, outward in edges(shield):
             for s in strips:
-                along = (s.y0, s.y1) if edge[0] == "x" else (s.x0, s.x1)
+                along = extent(s.box, edge[0])[1]
                 length = min(along[1], edge[3]) - max(along[0], edge[2])
-                span = covered(edge, (s.x0, s.y0, s.x1, s.y1), outward)
+                span = covered(edge, s.box, outward)
                 if length <= 0 or span is None:
                     continue
                 near, far = min(span[0], tech["halo"]), min(span[1], tech["halo"])
