@@ -42,8 +42,11 @@ four configurations ended with SIGNOFF PASS, and the five planted faults were ca
 differs from the transistors by one code on two or three of the 20 conversions at each corner,
 and every such input lies within 0.41 LSB of the model's transition toward the transistors' code
 (convert.model_transition_lsb, 0.21, 0.10, 0.13 and 0.41 LSB at tt, ss_cold, ss_hot and ff_hot).
-The `.ci/run` of commit 20dd2e7 (1644 s) printed the same values in every row that it had, and the
-same verdicts; the rows strip_cap_agreement and schematic_core came later.
+The `.ci/run` of commit dccd3a2, which only restructures the strip script's code, printed the same
+values in every row and the same verdicts on a fresh clone (1642 s, of which 986 s in the spec
+check and 640 s in the faults). The `.ci/run` of commit 20dd2e7 (1644 s) printed the same values
+in every row that it had, and the same verdicts; the rows strip_cap_agreement and schematic_core
+came later.
 
 `signoff run --release` was run on every configuration in the clone of commit 20dd2e7, before
 those rows were added, with HOME set to an empty folder as `.ci/run` sets it. Each ended with
